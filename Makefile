@@ -1,0 +1,76 @@
+# ==========================================================================
+# Makefile   build, test and sign-off targets of murpacells
+# ==========================================================================
+
+PYTHON   ?= python3
+KLAYOUT  ?= klayout
+PDK_ROOT ?= /opt/pdk
+PDK      := ihp-sg13g2
+export PDK_ROOT PDK
+
+KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
+export KLAYOUT_PATH
+
+SIZES    := s m l
+HBT      := $(SIZES:%=hbt_cell_%)
+
+.PHONY: all layouts netlists benches characterise test unit signoff clean
+
+all: layouts netlists benches characterise
+
+# --------------------------------------------------------------------------
+# Layouts and schematics
+# --------------------------------------------------------------------------
+
+layouts: $(HBT:%=build/gds/%.gds)
+
+netlists: $(HBT:%=build/netlists/%.spice)
+
+build/gds/hbt_cell_%.gds build/netlists/hbt_cell_%.spice: murpacells/layout/hbt_cell.py murpacells/layout/hbt_params.py murpacells/kit.py
+	@mkdir -p build/gds build/netlists
+	$(KLAYOUT) -zz -rd size=$* -rd root=$(CURDIR) -r murpacells/layout/hbt_cell.py
+
+# --------------------------------------------------------------------------
+# Benches and CACE
+# --------------------------------------------------------------------------
+
+CACE_VENV := build/venv-cace
+CACE      := $(CACE_VENV)/bin/cace
+CACE_DUT  := build/cace/netlist/schematic/hbt_cell.spice
+
+benches: build/benches/hbt_cell.spice
+
+build/benches/%.spice: xschem/tb/%.sch $(wildcard xschem/*.sym) murpacells/benches.py
+	$(PYTHON) -m murpacells.benches $< -o $@
+
+# CACE 2.x needs Python 3.10 or newer
+.PHONY: cace
+cace: $(CACE)
+
+$(CACE):
+	$(PYTHON) -m venv $(CACE_VENV)
+	$(CACE_VENV)/bin/pip install -q cace==2.13.0
+
+$(CACE_DUT): $(HBT:%=build/netlists/%.spice)
+	@mkdir -p $(@D)
+	cat $^ > $@
+
+# CACE's own xschem runs fail where HOME has no .xschem
+characterise: netlists $(CACE) $(CACE_DUT)
+	@mkdir -p $(HOME)/.xschem
+	$(CACE) cace/hbt_cell.yaml --source schematic -j 3 --no-progress-bar
+
+# --------------------------------------------------------------------------
+# Tests and sign-off
+# --------------------------------------------------------------------------
+
+test: all unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/primitives.toml
+
+clean:
+	rm -rf build

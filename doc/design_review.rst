@@ -1,0 +1,132 @@
+Design review
+=============
+
+The murpacells driver is a 28 GHz class AB cascode stage of four unit cells
+(UCs) in two segments. A replica mirror biases it, and a shunt regulator holds
+its cascode node. The plan for the driver, the architecture of murpacells, was
+examined twice before any layout was drawn. Each finding changed the plan or
+added a rule to the project, and it stays open until its test or run shows
+that the fix works. Section numbers in the tables refer to the architecture of
+murpacells.
+
+The project holds only its skeleton and the first primitive so far. That
+primitive is the cascode unit cell hbt_cell at three sizes, with a bench for
+quiescent current and S21. None of the tests and runs below exists yet.
+
+1 Findings of the design review
+-------------------------------
+
+The design review of the plan worked each case with small ngspice decks on the
+kit's models. The decks held four UCs of npn13G2 Nx = 10 with an Nx = 1
+replica, ideal 50 ohm loads and no parasitics. The seven findings are listed
+in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 12 30 10 22 20 10
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+     - Status
+   * - 1
+     - Q2 base current reversal
+     - At rest the four Q2 bases drive 0.66 mA (tt), 0.47 mA (slow) and 0.80 mA (fast) out of the cascode node, which settles at 2.15 V (tt) and 2.31 V (fast) instead of 1.9 V. Under drive at fast the node climbs to 2.8 to 3.4 V and Q1 sees a VCE of 1.9 to 3.1 V against a BVCEO of 1.4 to 1.6 V. The output then drops 3 dB and does not recover. An rppd divider would need about 50 ohm of source resistance or about 19 mA, which breaks the iq row.
+     - blocks sign-off and device ratings
+     - VBE multiplier shunt regulator on the cascode node, sinking at least 3 mA, with Rb2 at most 50 ohm and its current in the budget. Project rows q1_vce_peak and vcas_shift (1.2, 1.5, 1.7).
+     - quiescent bench at three corners (sign of the Q2 base current, vcas_v). devices bench at fast driven 5 dB past the 1 dB point, printing vcas_shift_mv and q1_vce_peak_v.
+     - not built yet
+   * - 2
+     - CI time budget
+     - The bare core took 0.18 to 0.30 ms per time step. A 300 ns ramp at 0.9 ps is 330,000 steps, or 83 to 98 s per run before extraction. The 43 compression runs cost 60 to 70 CPU minutes, and the 1.2 us two-tone ramps push CI past 70 minutes on 2 cores.
+     - blocks CI
+     - Stepped drive over the top 10 dB only, with an 11 ns dwell and a 1.8 ps step where the recomputation agrees with 0.9 ps within 0.05 dB. One compression run on the extracted driver is timed before the budget is fixed (3.3, 3.6, 10).
+     - timed ``signoff sim`` of compression on the extracted driver. A CI log with the count and time of every run.
+     - not built yet. No compression bench exists yet, so no run has been timed.
+   * - 3
+     - Thermal lag of a ramped drive
+     - Q2 moves 1.7 K per dB near compression, so a 0.1 dB/ns ramp lags 1 to 2 K rather than the planned 0.2 K. The 20 ns full two-tone window spans 2 dB of drive, and an FFT of that ramp leaks -31 dBc into the IM3 bins. A true -25 dBc then reads between -21.5 and -30.8 dBc, and p2t moves 1.8 to 2.9 dB.
+     - blocks the p2t row in the full run
+     - Each level is held constant for a dwell (2 tau in CI, 5 tau in the full run) and then for one window (3.3).
+     - spectrum tests on synthetic stepped and ramped two-tone files with a known IM3. Stepped against ramped OP1dB at fast.
+     - not built yet
+   * - 4
+     - Quiescent current and self-heating
+     - iq came out at 48.6, 46.0 and 53.1 mA (tt, slow, fast) against 44 mA planned. Q1 heats by 21 to 25 K and the Nx = 1 replica by 10.6 K, so the core runs 11 to 22 % above its mirror ratio. The kit gives every npn13G2 a 10 % area spread, so a single replica puts an 11 % sigma on iq, about 72 mA at 3 sigma at fast.
+     - degrades the iq margin, and a real part can exceed 60 mA
+     - Replica of several devices, cascoded to the VCE of Q1 and placed beside the array, with the budget taken from .op. New locked row iq_mc over 40 samples (1.5, 1.7).
+     - quiescent bench at the corners and crossings. iq_mc in signoff.
+     - not built yet
+   * - 5
+     - Damping fault hidden by R-C extraction
+     - In a four-cell stand-in, shorting one Rd raised mu_min from 1.0105 to 1.0202, because the extraction carries no inductance for Rd to damp. Adding only 20 pH in series with each Cb dropped the intact mu_min to 0.826. An ideal supply also shorts out the bias bypass and its damping.
+     - blocks the damping fault and hides instability
+     - Every bench feeds vcc and iref through a bond-wire model. A line-aware netlist adds the inductance of the feeds and of the short paths in each UC, and signoff runs it as command bench sparams_line with the binding row mu_line. The fault shorts the resistor that the study shows matters and must fail spec:mu, else spec:mu_line (1.6, 5.2).
+     - sparams and sparams_line with and without the damping patch, recorded
+     - not built yet
+   * - 6
+     - Planted faults too weak
+     - At a loaded Q near 1, doubling a shunt inductor costs only 1.4 dB of S21 against about 5 dB of margin. Into a voltage-limited 50 ohm load two UCs still give 15.5 dBm (tt) and 13.8 dBm (slow) after the match, so shrinking the array from 4 UCs to 2 passes the op1db row.
+     - fails named acceptance items
+     - The factor of each fault comes from a sweep in the study and is stated in its patch. The load line is set by load-pull and never chosen to make a fault fail (1.7, 7.3).
+     - s21 sweep against the inductor factor, op1db sweep against the UC count, then ``signoff run`` with each fault
+     - not built yet
+   * - 7
+     - Inner-net probes void binding figures
+     - kpex names a net only from a layout label, and signoff renames nothing inside the project's own extraction. Printing a missing node is an ngspice error that voids the whole run, so op1db would be lost together with the per-HBT vce_peak figures.
+     - blocks a binding row
+     - Binding figures come from port nodes only, and inner-net figures sit in the devices bench. Inner nets are labelled in the top cell and named from the LVS cross-reference (3.2).
+     - a test that every node named by a bench exists in the extracted netlist. ``signoff sim`` of each bench on the extracted driver.
+     - not built yet
+
+Two further remarks needed no design change. The 0.5 dB output-match loss
+holds for an inductor Q of 12 at a loaded Q near 1, and the sg13_lv gate
+rating is 1.65 V in the process specification.
+
+2 Cases of the second review
+----------------------------
+
+The second review of the plan (issue 7) found four cases by reading the plan,
+without simulation. Each case concerns a part that is not built yet, so the
+rule is adopted now and applied when that part is written. The cases and
+rules are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 10 30 32 25
+
+   * - No.
+     - Part (plan sections)
+     - Case
+     - Rule adopted
+     - Status
+   * - 1
+     - pulse bench (1.6, 3.2)
+     - Every pulse terminal (rf_in, rf_out, vcc, iref, cascode node) drives both UCs of a segment equally and is a null of their antiphase mode, so an unstable odd mode is barely excited, does not show in ringdown_db, and the row passes.
+     - The pulse bench injects antiphase current pulses between the bases and between the collectors of the UCs of a segment, and between segments. Ring-down is computed from the difference voltages, and at least one run has device mismatch enabled.
+     - not built yet; listed as murpacells:miss:review2-1 in signoff/pending
+   * - 2
+     - line-aware netlist (1.6, 3.2, 5.2)
+     - The pulse bench runs on the R-C extraction, which lacks the feed, Q2 base to Cb and Q1 emitter inductance that closes an odd-mode loop between UCs (20 pH per Cb took mu from 1.01 to 0.83), and mu_line cannot see odd modes.
+     - The pulse bench runs on the line-aware netlist at all three corners, and that ring-down figure is the binding one.
+     - not built yet; listed as murpacells:miss:review2-2 in signoff/pending
+   * - 3
+     - bias cell (1.5, 2, 3.2)
+     - With vcc at 3.675 V and iref still at 0, the mirror gate sits at 0 V while the PMOS diode pulls its drain towards vcc, about 3.3 V gate to drain against a 1.65 V rating, and the quiescent bench only prints these voltages at 100 uA.
+     - A binding project row limits the largest gate-to-terminal voltage of every sg13_lv device to 1.65 V at every corner, with iref at 0 and at 100 uA, and during vcc ramps with either pin applied first.
+     - not built yet; listed as murpacells:miss:review2-3 in signoff/pending
+   * - 4
+     - two-tone bench (3.3, 3.4)
+     - Only the 1 GHz deck is gated. With a 5.4 ns thermal time constant (corner near 29 MHz) the ripple at 100 MHz is about ten times larger, so a driver with 10.4 dBm at 1 GHz and 9.5 dBm at 100 MHz at slow still gets SIGNOFF PASS.
+     - Before each release the 100 MHz two-tone bench runs on the extracted netlist at all three corners and is held to the p2t limit of 10 dBm. A miss stands in signoff/pending, which blocks the release.
+     - not built yet; listed as murpacells:miss:review2-4 in signoff/pending
+
+3 Upkeep
+--------
+
+This document is kept current as benches and runs are added. The status of a
+finding or case changes only when its test or run exists, and the new status
+names that run.

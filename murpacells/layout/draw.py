@@ -1,0 +1,120 @@
+# ==========================================================================
+# draw.py   shapes, via arrays and PCell placement for KLayout
+# ==========================================================================
+
+import math
+
+import pya
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
+    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
+    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "TopVia2": (133, 0), "TopMetal2": (134, 0),
+}
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+
+# cut name, size, space, enclosure below, enclosure above
+CUTS = {
+    ("Metal1", "Metal2"):    ("Via1",    0.19, 0.29, 0.05, 0.05),
+    ("Metal2", "Metal3"):    ("Via2",    0.19, 0.29, 0.05, 0.05),
+    ("Metal3", "Metal4"):    ("Via3",    0.19, 0.29, 0.05, 0.05),
+    ("Metal4", "Metal5"):    ("Via4",    0.19, 0.29, 0.05, 0.05),
+    ("Metal5", "TopMetal1"): ("TopVia1", 0.42, 0.42, 0.10, 0.42),
+}
+
+CONTACT = ("Cont", 0.16, 0.20, 0.07, 0.05)
+
+
+class Canvas:
+    def __init__(self, name):
+        self.layout = pya.Layout()
+        self.layout.technology_name = "sg13g2"
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+
+    def layer(self, name, purpose=0):
+        number, datatype = LAYERS[name]
+        return self.layout.layer(number, purpose or datatype)
+
+    # ----------------------------------------------------------------------
+    # Shapes
+    # ----------------------------------------------------------------------
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.top.shapes(self.layer(layer)).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def cuts(self, cut, size, space, x0, y0, x1, y1):
+        """Fill a box with a centred array of square cuts."""
+        columns = max(0, math.floor((x1 - x0 + space) / (size + space) + 1e-9))
+        rows = max(0, math.floor((y1 - y0 + space) / (size + space) + 1e-9))
+        if not columns or not rows:
+            raise ValueError(f"no {cut} fits in {x1 - x0:.3f} x {y1 - y0:.3f} um")
+        pitch = size + space
+        left = snap5((x0 + x1 - columns * pitch + space) / 2)
+        bottom = snap5((y0 + y1 - rows * pitch + space) / 2)
+        shapes = self.top.shapes(self.layer(cut))
+        for column in range(columns):
+            for row in range(rows):
+                x, y = left + column * pitch, bottom + row * pitch
+                shapes.insert(pya.DBox(x, y, x + size, y + size))
+        return columns * rows
+
+    def via(self, lower, upper, x0, y0, x1, y1):
+        """Metal on both layers over the box, joined by a cut array."""
+        cut, size, space, below, above = CUTS[(lower, upper)]
+        self.box(lower, x0, y0, x1, y1)
+        self.box(upper, x0, y0, x1, y1)
+        margin = max(below, above)
+        return self.cuts(cut, size, space, x0 + margin, y0 + margin, x1 - margin, y1 - margin)
+
+    def stack(self, lower, upper, x0, y0, x1, y1):
+        first, last = METALS.index(lower), METALS.index(upper)
+        for index in range(first, last):
+            self.via(METALS[index], METALS[index + 1], x0, y0, x1, y1)
+
+    def tap(self, x0, y0, x1, y1):
+        """Substrate contact: p+ active with contacts and Metal1."""
+        cut, size, space, activ, metal = CONTACT
+        self.box("Activ", x0, y0, x1, y1)
+        self.box("pSD", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+        self.box("Metal1", x0, y0, x1, y1)
+        self.cuts(cut, size, space, x0 + activ, y0 + activ, x1 - activ, y1 - activ)
+
+    def ring(self, x0, y0, x1, y1, width):
+        """Closed substrate ring whose inner edge is the given box."""
+        self.tap(x0 - width, y0 - width, x1 + width, y0)
+        self.tap(x0 - width, y1, x1 + width, y1 + width)
+        self.tap(x0 - width, y0, x0, y1)
+        self.tap(x1, y0, x1 + width, y1)
+
+    def label(self, metal, text, x0, y0, x1, y1):
+        number, _ = LAYERS[metal]
+        self.box(metal, x0, y0, x1, y1)
+        self.top.shapes(self.layout.layer(number, 2)).insert(pya.DBox(x0, y0, x1, y1))
+        self.top.shapes(self.layout.layer(number, 25)).insert(pya.DText(text, pya.DTrans((x0 + x1) / 2, (y0 + y1) / 2)))
+
+    # ----------------------------------------------------------------------
+    # Kit PCells
+    # ----------------------------------------------------------------------
+
+    def pcell(self, name, params, x=0.0, y=0.0, mirror=False, rotation=0):
+        cell = self.layout.create_cell(name, "SG13_dev", {key: value for key, value in params.items()})
+        if cell is None:
+            raise RuntimeError(f"the kit has no PCell {name}")
+        trans = pya.DCplxTrans(1.0, rotation, mirror, x, y)
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+        return cell.dbbox().transformed(trans)
+
+    def write(self, path):
+        self.layout.write(str(path))
+
+
+def snap5(value):
+    return round(round(value / 0.005) * 0.005, 4)
+
+
+def um(value):
+    return f"{value:g}u"

@@ -1,0 +1,2 @@
+parameters: [tt
+  spec: {

@@ -1,0 +1,1 @@
+name: hbt_cell
