@@ -2,6 +2,7 @@
 # test_hand_checks.py   bench figures against hand calculations
 # ==========================================================================
 
+import math
 import os
 import re
 import shutil
@@ -20,13 +21,14 @@ TYPICAL = [".lib cornerHBT.lib hbt_typ", ".lib cornerRES.lib res_typ", ".lib cor
            ".param vdd=3.5", ".temp 27"]
 
 
-def run_bench(folder):
+def run_bench(folder, extra=()):
     """The signoff deck with typical models and the schematics, run once in ngspice."""
     for path in [DECK, *CELLS]:
         if not path.is_file():
             pytest.fail(f"{path.relative_to(ROOT)} is missing: run make first")
 
     body = DECK.read_text().splitlines()[1:]
+    body[body.index(".endc"):body.index(".endc")] = list(extra)
     deck = ["* hbt_cell hand check", *TYPICAL, *(f".include {path}" for path in CELLS), *body]
     (folder / "bench.spice").write_text("\n".join(deck) + "\n")
     shutil.copy(kit.root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
@@ -35,7 +37,11 @@ def run_bench(folder):
                           env=dict(os.environ, PDK=kit.KIT), timeout=300)
     if done.returncode != 0 or "rror" in done.stdout + done.stderr:
         pytest.fail(f"ngspice failed:\n{done.stdout[-2000:]}\n{done.stderr[-2000:]}")
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)\s*$", done.stdout)}
+    figures = {}
+    for name, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)\s*$", done.stdout):
+        parts = [float(part) for part in value.split(",")]
+        figures[name] = complex(*parts) if len(parts) == 2 else parts[0]
+    return figures
 
 
 def reference_current(size):
@@ -56,3 +62,13 @@ def test_quiescent_current_against_mirror_ratio(tmp_path):
     for size in "sml":
         hand = reference_current(size)
         assert figures[f"iq_{size}_ma"] == pytest.approx(hand, rel=0.15), size
+
+
+def test_stability_factor_against_numpy(tmp_path):
+    """Rollett's K of the large cell, recomputed from the complex S-parameters."""
+    figures = run_bench(tmp_path, ["print s_5_5 s_5_6 s_6_5 s_6_6"])
+    s11, s12, s21, s22 = (figures[name] for name in ("s_5_5", "s_5_6", "s_6_5", "s_6_6"))
+    delta = s11 * s22 - s12 * s21
+    k = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21))
+    assert figures["k_l"] == pytest.approx(k, rel=1e-3)
+    assert figures["s21_l_db"] == pytest.approx(20 * math.log10(abs(s21)), abs=1e-3)

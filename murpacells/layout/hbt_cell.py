@@ -1,8 +1,6 @@
 # ==========================================================================
 # hbt_cell.py   cascode HBT unit cell generator
 # ==========================================================================
-#
-# Run as: klayout -zz -rd size=l -rd root=. -r murpacells/layout/hbt_cell.py
 
 import sys
 from pathlib import Path
@@ -61,33 +59,38 @@ def generate(size, root=ROOT):
     outer_bottom, outer_top = ring_bottom - RING_WIDTH, ring_top + RING_WIDTH
 
     # ----------------------------------------------------------------------
-    # Q1 emitter to ground, Metal2 to Metal4 on both sides
+    # Q1 emitter to ground: Metal2 strap, Metal3 and Metal4 plates
     # ----------------------------------------------------------------------
 
-    canvas.stack("Metal2", "Metal4", outer_left, E_STRIP[0], outer_right, E_STRIP[1])
+    # The emitter current leaves through the straps at both ends, the ring
+    # only ties the substrate, so the ring's Metal1 carries no DC.
+    gnd_left, gnd_right = outer_left - 1.0, outer_right + 1.0
+    gnd_bottom = ring_bottom - 0.47
+    canvas.via("Metal2", "Metal3", gnd_left, E_STRIP[0], gnd_right, E_STRIP[1])
+    canvas.via("Metal3", "Metal4", gnd_left, gnd_bottom, gnd_right, E_STRIP[1])
     canvas.via("Metal1", "Metal2", outer_left, E_STRIP[0], ring_left, E_STRIP[1])
     canvas.via("Metal1", "Metal2", ring_right, E_STRIP[0], outer_right, E_STRIP[1])
+    canvas.label("Metal3", "gnd", gnd_right - 1.0, gnd_bottom, gnd_right, E_STRIP[1])
 
     # ----------------------------------------------------------------------
-    # Cascode node: Q1 collector to Q2 emitter on Metal3
+    # Cascode node: Q1 collector to Q2 emitter on Metal4
     # ----------------------------------------------------------------------
 
-    canvas.via("Metal1", "Metal2", left, C_STRIP[0], right, C_STRIP[1])
-    canvas.via("Metal2", "Metal3", left, C_STRIP[0], right, C_STRIP[1])
+    canvas.stack("Metal1", "Metal4", left, C_STRIP[0], right, C_STRIP[1])
     q2_emitter = upper(*E_STRIP)
-    canvas.via("Metal2", "Metal3", left, q2_emitter[0], right, q2_emitter[1])
-    canvas.box("Metal3", left, C_STRIP[0], right, q2_emitter[1])
+    canvas.stack("Metal2", "Metal4", left, q2_emitter[0], right, q2_emitter[1])
+    canvas.box("Metal4", left, C_STRIP[0], right, q2_emitter[1])
 
     # ----------------------------------------------------------------------
-    # Output: Q2 collector strapped on Metal2, out to the west
+    # Output: Q2 collector on Metal2 and Metal3 plates, out to the west
     # ----------------------------------------------------------------------
 
     q2_collector = upper(*C_STRIP)
     canvas.via("Metal1", "Metal2", left, q2_collector[0], right, q2_collector[1])
     out_bottom = C_STRIP[1] + 0.3
-    out_west = outer_left - 2.5
-    canvas.box("Metal2", out_west, out_bottom, right, q2_collector[1])
-    canvas.label("Metal2", "out", out_west, out_bottom, out_west + 1.0, q2_collector[1])
+    out_west = gnd_left - 1.5
+    canvas.via("Metal2", "Metal3", out_west, out_bottom, right, q2_collector[1])
+    canvas.label("Metal3", "out", out_west, out_bottom, out_west + 1.0, q2_collector[1])
 
     # ----------------------------------------------------------------------
     # Q1 base: Metal1 plate, Metal2 through the ring to the south block
@@ -168,12 +171,6 @@ def generate(size, root=ROOT):
     canvas.via("Metal5", "TopMetal1", *stack_box)
     canvas.box("TopMetal1", cb_x + cb - 1.0, stack_box[1], stack_box[2], stack_box[3])
 
-    # ----------------------------------------------------------------------
-    # Ground label on the ring
-    # ----------------------------------------------------------------------
-
-    canvas.label("Metal1", "gnd", outer_left, ring_bottom, ring_left, ring_bottom + 1.0)
-
     gds = root / "build" / "gds" / f"{name}.gds"
     spice = root / "build" / "netlists" / f"{name}.spice"
     gds.parent.mkdir(parents=True, exist_ok=True)
@@ -183,5 +180,4 @@ def generate(size, root=ROOT):
     print(f"{name}: {gds.relative_to(root)} {spice.relative_to(root)}")
 
 
-if __name__ == "__main__" or "size" in globals():
-    generate(globals().get("size", "l"))
+generate(globals().get("size", "l"))

@@ -227,6 +227,13 @@ let s11_s_db = db(s_1_1)
 let s11_m_db = db(s_3_3)
 let s11_l_db = db(s_5_5)
 print s21_s_db s21_m_db s21_l_db s11_s_db s11_m_db s11_l_db
+let delta_s = s_1_1*s_2_2 - s_1_2*s_2_1
+let delta_m = s_3_3*s_4_4 - s_3_4*s_4_3
+let delta_l = s_5_5*s_6_6 - s_5_6*s_6_5
+let k_s = (1 - abs(s_1_1)^2 - abs(s_2_2)^2 + abs(delta_s)^2) / (2*abs(s_1_2*s_2_1))
+let k_m = (1 - abs(s_3_3)^2 - abs(s_4_4)^2 + abs(delta_m)^2) / (2*abs(s_3_4*s_4_3))
+let k_l = (1 - abs(s_5_5)^2 - abs(s_6_6)^2 + abs(delta_l)^2) / (2*abs(s_5_6*s_6_5))
+print k_s k_m k_l
 
 echo $iq_s $iq_m $iq_l $&s21_s_db $&s21_m_db $&s21_l_db $&s11_s_db $&s11_m_db $&s11_l_db > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc

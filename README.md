@@ -38,6 +38,6 @@ The repository is laid out as follows.
 | cace/         | CACE datasheets                                                  |
 | signoff/      | signoff configurations, the locked limits and the pending list  |
 | tests/        | pytest tests, with cases/ for the inputs the project writes      |
-| doc/          | design review table                                              |
+| doc/          | cell datasheets and the design review table                      |
 
 Built files go to `build/` and are never committed.
