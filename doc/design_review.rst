@@ -11,7 +11,8 @@ murpacells.
 
 The project holds only its skeleton and the first primitive so far. That
 primitive is the cascode unit cell hbt_cell at three sizes, with a bench for
-quiescent current and S21. None of the tests and runs below exists yet.
+quiescent current and S21. Of the tests and runs below, only the 50 ohm bound
+on Rb2 of finding 1 exists so far.
 
 1 Findings of the design review
 -------------------------------
@@ -38,7 +39,7 @@ in the table below.
      - blocks sign-off and device ratings
      - VBE multiplier shunt regulator on the cascode node, sinking at least 3 mA, with Rb2 at most 50 ohm and its current in the budget. Project rows q1_vce_peak and vcas_shift (1.2, 1.5, 1.7).
      - quiescent bench at three corners (sign of the Q2 base current, vcas_v). devices bench at fast driven 5 dB past the 1 dB point, printing vcas_shift_mv and q1_vce_peak_v.
-     - not built yet
+     - not built yet. Rb2 of the unit cell is held at or below 50 ohm at every resistor corner by the test of the unit cell's element values.
    * - 2
      - CI time budget
      - The bare core took 0.18 to 0.30 ms per time step. A 300 ns ramp at 0.9 ps is 330,000 steps, or 83 to 98 s per run before extraction. The 43 compression runs cost 60 to 70 CPU minutes, and the 1.2 us two-tone ramps push CI past 70 minutes on 2 cores.
@@ -89,7 +90,7 @@ rating is 1.65 V in the process specification.
 2 Cases of the second review
 ----------------------------
 
-The second review of the plan (issue 7) found four cases by reading the plan,
+The second review of the plan found four cases by reading the plan,
 without simulation. Each case concerns a part that is not built yet, so the
 rule is adopted now and applied when that part is written. The cases and
 rules are listed in the table below.
