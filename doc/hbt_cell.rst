@@ -43,8 +43,8 @@ Cb        15.81 um     20.92 um     25 um
 Rd        4 x 0.5 um   7 x 0.5 um   10 x 0.5 um
 ========  ===========  ===========  ===========
 
-Rb2 is 33 ohm in the kit's typical rppd model and stays at or below 50 ohm at
-every resistor corner (``tests/test_hbt_values.py``), so the reversed Q2 base
+Rb2 stays at or below 50 ohm at every resistor corner of the kit's rppd model
+(``tests/test_hbt_values.py``), so the reversed Q2 base
 current does not lift the Q2 base. The damping value Rd is provisional and is
 set by the stability study of the driver.
 
@@ -102,8 +102,8 @@ The bench computes K from the complex S-parameters, and
 S-parameters at tt. The quiescent current is compared with a hand calculation in
 ``tests/test_hand_checks.py``. The replica has the emitter count of Q1, so to
 first order the cell mirrors the reference current 1:1 (9.0 mA for _l). The
-bench gives 8.17 mA, 9 % lower, because the base current drops about 7 mV
-across Rs, partly offset by the extra self-heating of Q1.
+bench gives 8.17 mA, 9 % lower, because the base current's drop across Rs
+lowers the Q1 base voltage, partly offset by the extra self-heating of Q1.
 
 5 Limitations
 -------------

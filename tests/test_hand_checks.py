@@ -3,15 +3,12 @@
 # ==========================================================================
 
 import math
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from murpacells import kit
+from murpacells import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "build" / "benches" / "hbt_cell.spice"
@@ -30,15 +27,12 @@ def run_bench(folder, extra=()):
     body = DECK.read_text().splitlines()[1:]
     body[body.index(".endc"):body.index(".endc")] = list(extra)
     deck = ["* hbt_cell hand check", *TYPICAL, *(f".include {path}" for path in CELLS), *body]
-    (folder / "bench.spice").write_text("\n".join(deck) + "\n")
-    shutil.copy(kit.root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-
-    done = subprocess.run(["ngspice", "-b", "bench.spice"], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, PDK=kit.KIT), timeout=300)
-    if done.returncode != 0 or "rror" in done.stdout + done.stderr:
-        pytest.fail(f"ngspice failed:\n{done.stdout[-2000:]}\n{done.stderr[-2000:]}")
+    try:
+        output = spice.run("\n".join(deck) + "\n", folder)
+    except spice.SpiceError as error:
+        pytest.fail(str(error))
     figures = {}
-    for name, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)\s*$", done.stdout):
+    for name, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)\s*$", output):
         parts = [float(part) for part in value.split(",")]
         figures[name] = complex(*parts) if len(parts) == 2 else parts[0]
     return figures
@@ -54,7 +48,7 @@ def reference_current(size):
 def test_quiescent_current_against_mirror_ratio(tmp_path):
     """
     The replica has the same emitter count as Q1, so to first order the cell
-    mirrors the reference current 1:1. The base current across Rs (about 7 mV)
+    mirrors the reference current 1:1. The base current's drop across Rs
     takes some off and the hotter Q1 gives some back; 15 % covers both and
     still catches a factor of two or a lost mirror.
     """

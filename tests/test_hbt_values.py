@@ -2,14 +2,11 @@
 # test_hbt_values.py   element values of the unit cell in the kit models
 # ==========================================================================
 
-import os
 import re
-import shutil
-import subprocess
 
 import pytest
 
-from murpacells import kit
+from murpacells import spice
 from murpacells.layout import hbt_params
 
 RB2_MAX = 50.0
@@ -22,13 +19,13 @@ def resistance(folder, corner, width, length):
         f"XR a 0 0 rppd w={width}e-6 l={length}e-6 b=0 m=1",
         "I1 0 a 1m",
         ".control", "op", "print v(a)*1000", ".endc", ".end", ""])
-    (folder / "rppd.spice").write_text(deck)
-    shutil.copy(kit.root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    done = subprocess.run(["ngspice", "-b", "rppd.spice"], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, PDK=kit.KIT), timeout=120)
-    match = re.search(r"v\(a\)\*1000 = (\S+)", done.stdout)
-    if done.returncode != 0 or not match:
-        pytest.fail(f"ngspice failed:\n{done.stdout[-1500:]}\n{done.stderr[-1500:]}")
+    try:
+        output = spice.run(deck, folder, timeout=120)
+    except spice.SpiceError as error:
+        pytest.fail(str(error))
+    match = re.search(r"v\(a\)\*1000 = (\S+)", output)
+    if not match:
+        pytest.fail(f"no resistance in the ngspice output:\n{output[-1500:]}")
     return float(match[1])
 
 
