@@ -14,6 +14,9 @@ export KLAYOUT_PATH
 SIZES    := s m l
 HBT      := $(SIZES:%=hbt_cell_%)
 
+# every other emitter count the generator accepts, held for drc, lvs and pex
+HBT_NX   := $(patsubst %,hbt_cell_nx%,1 2 3 5 6 8 9)
+
 .PHONY: all layouts netlists benches characterise test unit signoff clean
 
 all: layouts netlists benches characterise
@@ -22,9 +25,9 @@ all: layouts netlists benches characterise
 # Layouts and schematics
 # --------------------------------------------------------------------------
 
-layouts: $(HBT:%=build/gds/%.gds)
+layouts: $(HBT:%=build/gds/%.gds) $(HBT_NX:%=build/gds/%.gds)
 
-netlists: $(HBT:%=build/netlists/%.spice)
+netlists: $(HBT:%=build/netlists/%.spice) $(HBT_NX:%=build/netlists/%.spice)
 
 build/gds/hbt_cell_%.gds build/netlists/hbt_cell_%.spice: murpacells/layout/hbt_cell.py murpacells/layout/hbt_params.py murpacells/kit.py
 	@mkdir -p build/gds build/netlists

@@ -48,6 +48,25 @@ Rb2 stays at or below 50 ohm at every resistor corner of the kit's rppd model
 current does not lift the Q2 base. The damping value Rd is provisional and is
 set by the stability study of the driver.
 
+The generator accepts every emitter count from Nx = 1 to 10, named
+``hbt_cell_nx1`` to ``hbt_cell_nx10``. Nx = 4, 7 and 10 draw the same layout as
+the three named sizes. The other seven counts are listed below with their
+element values. Each of them is a cell of ``signoff/primitives.toml`` and is
+held there for drc, lvs and pex, but no bench measures them and they carry no
+spec row.
+
+============  =======  ===========  ========  ========  ===========
+Cell          Nx       Rs           Cs        Cb        Rd
+============  =======  ===========  ========  ========  ===========
+hbt_cell_nx1  1        1 x 20 um    5.06 um   7.91 um   1 x 0.5 um
+hbt_cell_nx2  2        1 x 10 um    7.16 um   11.18 um  2 x 0.5 um
+hbt_cell_nx3  3        1 x 6.67 um  8.76 um   13.69 um  3 x 0.5 um
+hbt_cell_nx5  5        1 x 4 um     11.31 um  17.68 um  5 x 0.5 um
+hbt_cell_nx6  6        1 x 3.33 um  12.39 um  19.36 um  6 x 0.5 um
+hbt_cell_nx8  8        1 x 2.5 um   14.31 um  22.36 um  8 x 0.5 um
+hbt_cell_nx9  9        1 x 2.22 um  15.18 um  23.72 um  9 x 0.5 um
+============  =======  ===========  ========  ========  ===========
+
 3 Layout
 --------
 
@@ -66,8 +85,30 @@ Metal3 and Metal4 plates to the gnd port. The guard ring only ties the
 substrate and carries no DC current.
 
 Rs and Cs sit south of the ring, Rb2 north of it, and Rd east of it, with the
-top plate of Cb brought to Rd on TopMetal1. The cell areas are 766, 1278 and
-1857 um2 (``signoff run signoff/primitives.toml``, figure CELL.area_um2).
+top plate of Cb brought to Rd on TopMetal1. The strips, pads and plates are
+read back from the placed PCells, because the kit draws some of them
+differently at small sizes. At Nx = 1 the collector strip is too thin for a
+Via1 row and is widened. The TopMetal1 margin of a cap_cmim top plate varies
+from -0.03 to 0.55 um with its side, so the strap to Rd is kept within the
+height of the plate.
+
+Rs grows as 1/Nx while Cs and Cb grow as sqrt(Nx), so the small counts need
+extra joins. At Nx = 1 and 2 the in pad lies below the Cs plate (13.1 um below
+at Nx = 1), and a Metal5 bar along the plate's west margin reaches it. At
+Nx = 1 the Cb plate ends 3.2 um below the Q2 base stack, and a Metal5 bar over
+the devices joins them. The Q1 base plate is widened on Metal2 to the Cs island
+wherever the island lies beyond the emitter row.
+
+The cell areas from ``signoff run signoff/primitives.toml`` (figure
+CELL.area_um2, run of 2026-12-20) are listed below.
+
+=======  =====  =====  =====  =====  =====  =====  =====  =====  =====  ======
+Nx       1      2      3      4      5      6      7      8      9      10
+=======  =====  =====  =====  =====  =====  =====  =====  =====  =====  ======
+um2      603    543    641    766    918    1095   1278   1466   1659   1857
+=======  =====  =====  =====  =====  =====  =====  =====  =====  =====  ======
+
+Nx = 1 is larger than Nx = 2 because its 20 um ballast Rs hangs below the ring.
 
 4 Figures
 ---------

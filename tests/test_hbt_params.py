@@ -2,6 +2,9 @@
 # test_hbt_params.py   unit cell sizes, kit name and schematic
 # ==========================================================================
 
+import tomllib
+from pathlib import Path
+
 import pytest
 
 from murpacells import kit
@@ -26,9 +29,27 @@ def test_unknown_kit_fails():
         kit.root("nokit")
 
 
-def test_unknown_size_fails():
-    with pytest.raises(hbt_params.SizeError, match="sizes s, m, l"):
-        hbt_params.cell_name("xl")
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.mark.parametrize("size", ["xl", "nx0", "nx11", "nx04", "nx", "nx1.5", "NX3", 4, None])
+def test_unknown_size_fails(size):
+    with pytest.raises(hbt_params.SizeError, match="nx1 to nx10|Nx = 1 to 10"):
+        hbt_params.cell_name(size)
+
+
+@pytest.mark.parametrize("size, nx", [("s", 4), ("m", 7), ("l", 10), ("nx1", 1), ("nx10", 10)])
+def test_size_names_give_their_emitter_count(size, nx):
+    assert hbt_params.emitter_count(size) == nx
+    assert hbt_params.cell_name(size) == f"hbt_cell_{size}"
+
+
+def test_signoff_holds_every_emitter_count():
+    """The generator accepts Nx = 1 to 10, and each count must be a signed-off cell."""
+    config = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
+    cells = [cell for cell in config["library"]["cells"] if cell.startswith("hbt_cell_")]
+    counts = sorted(hbt_params.emitter_count(cell.removeprefix("hbt_cell_")) for cell in cells)
+    assert counts == list(range(1, 11))
 
 
 def test_sizes_scale_with_the_emitter_count():

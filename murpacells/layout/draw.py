@@ -106,10 +106,34 @@ class Canvas:
             raise RuntimeError(f"the kit has no PCell {name}")
         trans = pya.DCplxTrans(1.0, rotation, mirror, x, y)
         self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
-        return cell.dbbox().transformed(trans)
+        return Placed(self, cell, trans)
 
     def write(self, path):
         self.layout.write(str(path))
+
+
+class Placed:
+    """A placed PCell, whose drawn shapes the generators read back."""
+
+    def __init__(self, canvas, cell, trans):
+        self.canvas, self.cell, self.trans = canvas, cell, trans
+
+    def boxes(self, layer, purpose=0):
+        """Merged shapes of one layer, as boxes in the top cell's um."""
+        layout = self.canvas.layout
+        region = pya.Region(self.cell.begin_shapes_rec(self.canvas.layer(layer, purpose))).merged()
+        found = [polygon.bbox().to_dtype(layout.dbu).transformed(self.trans) for polygon in region.each()]
+        if not found:
+            raise RuntimeError(f"PCell {self.cell.name} draws no {layer}/{purpose}")
+        return sorted(found, key=lambda box: (box.bottom, box.left))
+
+    def box(self, layer, purpose=0):
+        """Bounding box of one layer's shapes."""
+        boxes = self.boxes(layer, purpose)
+        whole = boxes[0]
+        for box in boxes[1:]:
+            whole = whole + box
+        return whole
 
 
 def snap5(value):

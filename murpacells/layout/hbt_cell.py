@@ -12,51 +12,59 @@ from murpacells.layout import hbt_params           # noqa: E402
 from murpacells.layout.draw import Canvas, um      # noqa: E402
 
 # --------------------------------------------------------------------------
-# Fixed geometry of the npn13G2 PCell (um, device at the origin)
+# Floorplan constants (um)
 # --------------------------------------------------------------------------
 
-PITCH        = 1.85           # emitter pitch
-C_STRIP      = (1.02, 1.46)   # collector Metal1
-B_STRIP      = (-1.26, -1.02) # base Metal1
-E_STRIP      = (-0.785, 0.77) # emitter Metal2
-OUTER_ACTIV  = 3.15           # half-width margin of the device Activ
 Q2_OFFSET    = 7.6            # Q2 is mirrored above Q1
 RING_GAP     = 0.4
 RING_WIDTH   = 0.8
+STRAP        = 0.44           # least collector strap, as drawn from Nx = 2
+RD_Y         = 3.0            # Rd's lower end, east of the ring
+LANDING      = 2.5            # Rd's upper pad, stacked to TopMetal1
 
 
 def generate(size, root=ROOT):
     name = hbt_params.cell_name(size)
-    values = hbt_params.unit_cell(hbt_params.SIZES[size])
+    values = hbt_params.unit_cell(hbt_params.emitter_count(size))
     nx = values["nx"]
-    span = PITCH * (nx - 1)
-    left, right = -0.925, span + 0.925
     canvas = Canvas(name)
 
     # ----------------------------------------------------------------------
-    # Devices
+    # Devices and their terminal strips
     # ----------------------------------------------------------------------
 
-    canvas.pcell("npn13G2", {"Nx": nx})
+    q1 = canvas.pcell("npn13G2", {"Nx": nx})
     canvas.pcell("npn13G2", {"Nx": nx}, y=Q2_OFFSET, mirror=True)
 
     def upper(low, high):
         return Q2_OFFSET - high, Q2_OFFSET - low
 
+    # Nx = 1 draws a thinner collector strip than the larger counts, too
+    # thin for a Via1 row, so the strap is widened upwards to STRAP.
+    base_pin, collector_pin = q1.boxes("Metal1", 2)
+    B_STRIP = (base_pin.bottom, base_pin.top)
+    C_STRIP = (collector_pin.bottom, max(collector_pin.top, collector_pin.bottom + STRAP))
+    emitter = q1.box("Metal2")
+    E_STRIP = (emitter.bottom, emitter.top)
+    left, right = collector_pin.left, collector_pin.right
+    base_left, base_right = base_pin.left, base_pin.right
+    activ = q1.box("Activ")
+
     # pSD of both devices is joined to avoid a sliver gap
-    canvas.box("pSD", -OUTER_ACTIV - 0.2, 3.6, span + OUTER_ACTIV + 0.2, 4.0)
+    implant = q1.box("pSD")
+    canvas.box("pSD", implant.left, implant.top - 0.18, implant.right, Q2_OFFSET - implant.top + 0.18)
 
     # ----------------------------------------------------------------------
     # Guard ring
     # ----------------------------------------------------------------------
 
-    ring_left = -OUTER_ACTIV - RING_GAP
-    ring_right = span + OUTER_ACTIV + RING_GAP
-    ring_bottom = -3.13 - RING_GAP
-    ring_top = Q2_OFFSET + 3.13 + RING_GAP
+    ring_left = activ.left - RING_GAP
+    ring_right = activ.right + RING_GAP
+    ring_bottom = activ.bottom - RING_GAP
+    ring_top = Q2_OFFSET - activ.bottom + RING_GAP
     canvas.ring(ring_left, ring_bottom, ring_right, ring_top, RING_WIDTH)
     outer_left, outer_right = ring_left - RING_WIDTH, ring_right + RING_WIDTH
-    outer_bottom, outer_top = ring_bottom - RING_WIDTH, ring_top + RING_WIDTH
+    outer_top = ring_top + RING_WIDTH
 
     # ----------------------------------------------------------------------
     # Q1 emitter to ground: Metal2 strap, Metal3 and Metal4 plates
@@ -93,39 +101,46 @@ def generate(size, root=ROOT):
     canvas.label("Metal3", "out", out_west, out_bottom, out_west + 1.0, q2_collector[1])
 
     # ----------------------------------------------------------------------
-    # Q1 base: Metal1 plate, Metal2 through the ring to the south block
-    # ----------------------------------------------------------------------
-
-    base_left, base_right = -0.975, span + 0.975
-    canvas.box("Metal1", base_left, ring_bottom + 0.23, base_right, B_STRIP[1])
-    canvas.via("Metal1", "Metal2", base_left, ring_bottom + 0.23, base_right, B_STRIP[1] - 0.05)
-    b1_bottom = -6.6
-    canvas.box("Metal2", base_left, b1_bottom, base_right, B_STRIP[1] - 0.05)
-
-    # ----------------------------------------------------------------------
     # South block: ballast Rs and its bypass Cs
     # ----------------------------------------------------------------------
 
     rs_x = base_left + 0.3
     rs_top = -6.4
-    rs_y = rs_top - values["rs_l"]
-    canvas.pcell("rppd", {"w": um(values["rs_w"]), "l": um(values["rs_l"])}, x=rs_x, y=rs_y)
-    pad_left, pad_right = rs_x + 0.02, rs_x + values["rs_w"] - 0.02
-    canvas.via("Metal1", "Metal2", pad_left, rs_top, pad_right, rs_top + 0.43)
-    in_pad = (rs_y - 0.43, rs_y)
-    canvas.stack("Metal1", "Metal5", pad_left, in_pad[0], pad_right, in_pad[1])
-    canvas.label("Metal1", "in", pad_left, in_pad[0], pad_right, in_pad[1])
+    rs = canvas.pcell("rppd", {"w": um(values["rs_w"]), "l": um(values["rs_l"])},
+                      x=rs_x, y=rs_top - values["rs_l"])
+    in_pad, b1_pad = rs.boxes("Metal1")
+    pad_left, pad_right = in_pad.left, in_pad.right
+    canvas.via("Metal1", "Metal2", pad_left, rs_top, pad_right, b1_pad.top)
+    in_box = (pad_left, in_pad.bottom, pad_right, in_pad.bottom + 0.43)
+    canvas.stack("Metal1", "Metal5", *in_box)
+    canvas.label("Metal1", "in", *in_box)
 
     cs = values["cs"]
     cs_x = rs_x + values["rs_w"] + 1.5
     cs_top = -7.6
-    canvas.pcell("cmim", {"w": um(cs), "l": um(cs)}, x=cs_x, y=cs_top - cs)
-    canvas.box("Metal5", pad_left, in_pad[0], cs_x, in_pad[1])
+    cs_cap = canvas.pcell("cmim", {"w": um(cs), "l": um(cs)}, x=cs_x, y=cs_top - cs)
+    cs_bottom_plate = cs_cap.box("Metal5")
+
+    # Rs grows as 1/Nx and Cs as sqrt(Nx), so the in pad can lie below the
+    # plate; a Metal5 bar along the plate's west margin reaches it.
+    canvas.box("Metal5", pad_left, in_box[1], cs_x, in_box[3])
+    canvas.box("Metal5", cs_bottom_plate.left, min(in_box[1], cs_bottom_plate.bottom),
+               cs_x, max(in_box[3], cs_bottom_plate.top))
 
     island = (cs_x + 0.7, -6.2, cs_x + 4.2, -4.8)
     canvas.stack("Metal2", "Metal5", *island)
     canvas.via("Metal5", "TopMetal1", *island)
     canvas.box("TopMetal1", island[0], cs_top - 1.0, island[2], island[3])
+
+    # ----------------------------------------------------------------------
+    # Q1 base: Metal1 plate, Metal2 through the ring to Rs and the island
+    # ----------------------------------------------------------------------
+
+    canvas.box("Metal1", base_left, ring_bottom + 0.23, base_right, B_STRIP[1])
+    canvas.via("Metal1", "Metal2", base_left, ring_bottom + 0.23, base_right, B_STRIP[1] - 0.05)
+    b1_bottom = -6.6
+    canvas.box("Metal2", base_left, b1_bottom, base_right, B_STRIP[1] - 0.05)
+    canvas.box("Metal2", base_left, b1_bottom, max(base_right, island[2]), island[3])
 
     # ----------------------------------------------------------------------
     # Q2 base: Metal1 plate, stack to the Cb plate above the devices
@@ -137,9 +152,13 @@ def generate(size, root=ROOT):
     canvas.stack("Metal1", "Metal5", base_left, q2_base[0] + 0.08, base_right, b2_top)
 
     cb = values["cb"]
-    cb_x = span / 2 - cb / 2
+    cb_x = hbt_params.snap((base_left + base_right) / 2 - cb / 2)
     cb_bottom = -3.0
-    canvas.pcell("cmim", {"w": um(cb), "l": um(cb)}, x=round(cb_x, 2), y=cb_bottom)
+    cb_cap = canvas.pcell("cmim", {"w": um(cb), "l": um(cb)}, x=cb_x, y=cb_bottom)
+    cb_top_plate = cb_cap.box("TopMetal1")
+
+    # A small Cb ends below the Q2 base stack; Metal5 carries the plate up to it
+    canvas.box("Metal5", base_left, cb_bottom, base_right, b2_top)
 
     # ----------------------------------------------------------------------
     # Cascode feed Rb2 north of the ring
@@ -147,24 +166,26 @@ def generate(size, root=ROOT):
 
     rb2_x = base_left
     rb2_y = outer_top + 1.2
-    canvas.pcell("rppd", {"w": um(values["rb2_w"]), "l": um(values["rb2_l"])}, x=rb2_x, y=rb2_y)
-    rb2_left, rb2_right = rb2_x + 0.02, rb2_x + values["rb2_w"] - 0.02
-    canvas.via("Metal1", "Metal2", rb2_left, rb2_y - 0.43, rb2_right, rb2_y)
-    canvas.box("Metal2", rb2_left, q2_base[0] + 0.08, rb2_right, rb2_y)
-    vcas_pad = (rb2_y + values["rb2_l"], rb2_y + values["rb2_l"] + 0.43)
-    canvas.label("Metal1", "vcas", rb2_left, vcas_pad[0], rb2_right, vcas_pad[1])
+    rb2 = canvas.pcell("rppd", {"w": um(values["rb2_w"]), "l": um(values["rb2_l"])}, x=rb2_x, y=rb2_y)
+    b2_pad, vcas_pad = rb2.boxes("Metal1")
+    canvas.via("Metal1", "Metal2", b2_pad.left, b2_pad.bottom, b2_pad.right, b2_pad.bottom + 0.43)
+    canvas.box("Metal2", b2_pad.left, q2_base[0] + 0.08, b2_pad.right, b2_pad.bottom + 0.43)
+    canvas.label("Metal1", "vcas", vcas_pad.left, vcas_pad.top - 0.43, vcas_pad.right, vcas_pad.top)
 
     # ----------------------------------------------------------------------
     # Damping Rd east of the ring, Cb top plate to its upper pad
     # ----------------------------------------------------------------------
 
+    # The TopMetal1 strap stays within the height of Cb's top plate, where a
+    # strap standing above a small plate would leave a neck under TM1.a.
     rd_x = max(outer_right, cb_x + cb + 0.6) + 1.2
-    rd_y = 3.0
-    rd_left, rd_right = rd_x + 0.02, rd_x + values["rd_w"] - 0.02
-    canvas.pcell("rppd", {"w": um(values["rd_w"]), "l": um(values["rd_l"])}, x=rd_x, y=rd_y)
-    canvas.box("Metal1", ring_right, rd_y - 0.43, rd_right, rd_y)
+    rd_y = min(RD_Y, round(cb_top_plate.top - values["rd_l"] - LANDING, 3))
+    rd = canvas.pcell("rppd", {"w": um(values["rd_w"]), "l": um(values["rd_l"])}, x=rd_x, y=rd_y)
+    gnd_pad, cb_pad = rd.boxes("Metal1")
+    canvas.box("Metal1", ring_right, gnd_pad.bottom, gnd_pad.right, rd_y)
 
-    landing = (rd_left, rd_y + values["rd_l"], max(rd_right, rd_left + 2.0), rd_y + values["rd_l"] + 2.5)
+    landing = (cb_pad.left, rd_y + values["rd_l"], max(cb_pad.right, cb_pad.left + 2.0),
+               rd_y + values["rd_l"] + LANDING)
     canvas.box("Metal1", *landing)
     stack_box = (landing[0], landing[1] + 0.7, landing[2], landing[3])
     canvas.stack("Metal1", "Metal5", *stack_box)

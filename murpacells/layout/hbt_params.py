@@ -3,6 +3,7 @@
 # ==========================================================================
 
 import math
+import re
 
 from murpacells import kit
 
@@ -49,9 +50,18 @@ def unit_cell(nx, kit_name=kit.KIT):
     }
 
 
+def emitter_count(size):
+    """Nx of a named size (s, m, l) or of an emitter count written nx1 to nx10."""
+    if size in SIZES:
+        return SIZES[size]
+    match = re.fullmatch(r"nx([1-9][0-9]*)", str(size))
+    if not match:
+        raise SizeError(f"hbt_cell comes in sizes {', '.join(SIZES)} or nx1 to nx10, not {size!r}")
+    return unit_cell(int(match[1]))["nx"]
+
+
 def cell_name(size):
-    if size not in SIZES:
-        raise SizeError(f"hbt_cell comes in sizes {', '.join(SIZES)}, not {size!r}")
+    emitter_count(size)
     return f"hbt_cell_{size}"
 
 

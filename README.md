@@ -27,6 +27,8 @@ The cells built so far are listed below.
 | hbt_cell_m  | Nx = 7  | in, out, vcas, gnd | hbt_s21_m, hbt_iq_m                    |
 | hbt_cell_l  | Nx = 10 | in, out, vcas, gnd | hbt_s21_l, hbt_iq_l                    |
 
+The generator also draws every other emitter count, as hbt_cell_nx1 to hbt_cell_nx10. The seven counts that no named size covers (Nx = 1, 2, 3, 5, 6, 8 and 9) are cells of signoff/primitives.toml and are held for drc, lvs and pex, with no spec row.
+
 ## 4 Repository
 
 The repository is laid out as follows.
