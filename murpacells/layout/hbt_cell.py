@@ -42,10 +42,10 @@ def generate(size, root=ROOT):
     # Nx = 1 draws a thinner collector strip than the larger counts, too
     # thin for a Via1 row, so the strap is widened upwards to STRAP.
     base_pin, collector_pin = q1.boxes("Metal1", 2)
-    B_STRIP = (base_pin.bottom, base_pin.top)
-    C_STRIP = (collector_pin.bottom, max(collector_pin.top, collector_pin.bottom + STRAP))
+    base_strip = (base_pin.bottom, base_pin.top)
+    collector_strip = (collector_pin.bottom, max(collector_pin.top, collector_pin.bottom + STRAP))
     emitter = q1.box("Metal2")
-    E_STRIP = (emitter.bottom, emitter.top)
+    emitter_strip = (emitter.bottom, emitter.top)
     left, right = collector_pin.left, collector_pin.right
     base_left, base_right = base_pin.left, base_pin.right
     activ = q1.box("Activ")
@@ -74,28 +74,28 @@ def generate(size, root=ROOT):
     # only ties the substrate, so the ring's Metal1 carries no DC.
     gnd_left, gnd_right = outer_left - 1.0, outer_right + 1.0
     gnd_bottom = ring_bottom - 0.47
-    canvas.via("Metal2", "Metal3", gnd_left, E_STRIP[0], gnd_right, E_STRIP[1])
-    canvas.via("Metal3", "Metal4", gnd_left, gnd_bottom, gnd_right, E_STRIP[1])
-    canvas.via("Metal1", "Metal2", outer_left, E_STRIP[0], ring_left, E_STRIP[1])
-    canvas.via("Metal1", "Metal2", ring_right, E_STRIP[0], outer_right, E_STRIP[1])
-    canvas.label("Metal3", "gnd", gnd_right - 1.0, gnd_bottom, gnd_right, E_STRIP[1])
+    canvas.via("Metal2", "Metal3", gnd_left, emitter_strip[0], gnd_right, emitter_strip[1])
+    canvas.via("Metal3", "Metal4", gnd_left, gnd_bottom, gnd_right, emitter_strip[1])
+    canvas.via("Metal1", "Metal2", outer_left, emitter_strip[0], ring_left, emitter_strip[1])
+    canvas.via("Metal1", "Metal2", ring_right, emitter_strip[0], outer_right, emitter_strip[1])
+    canvas.label("Metal3", "gnd", gnd_right - 1.0, gnd_bottom, gnd_right, emitter_strip[1])
 
     # ----------------------------------------------------------------------
     # Cascode node: Q1 collector to Q2 emitter on Metal4
     # ----------------------------------------------------------------------
 
-    canvas.stack("Metal1", "Metal4", left, C_STRIP[0], right, C_STRIP[1])
-    q2_emitter = upper(*E_STRIP)
+    canvas.stack("Metal1", "Metal4", left, collector_strip[0], right, collector_strip[1])
+    q2_emitter = upper(*emitter_strip)
     canvas.stack("Metal2", "Metal4", left, q2_emitter[0], right, q2_emitter[1])
-    canvas.box("Metal4", left, C_STRIP[0], right, q2_emitter[1])
+    canvas.box("Metal4", left, collector_strip[0], right, q2_emitter[1])
 
     # ----------------------------------------------------------------------
     # Output: Q2 collector on Metal2 and Metal3 plates, out to the west
     # ----------------------------------------------------------------------
 
-    q2_collector = upper(*C_STRIP)
+    q2_collector = upper(*collector_strip)
     canvas.via("Metal1", "Metal2", left, q2_collector[0], right, q2_collector[1])
-    out_bottom = C_STRIP[1] + 0.3
+    out_bottom = collector_strip[1] + 0.3
     out_west = gnd_left - 1.5
     canvas.via("Metal2", "Metal3", out_west, out_bottom, right, q2_collector[1])
     canvas.label("Metal3", "out", out_west, out_bottom, out_west + 1.0, q2_collector[1])
@@ -136,17 +136,17 @@ def generate(size, root=ROOT):
     # Q1 base: Metal1 plate, Metal2 through the ring to Rs and the island
     # ----------------------------------------------------------------------
 
-    canvas.box("Metal1", base_left, ring_bottom + 0.23, base_right, B_STRIP[1])
-    canvas.via("Metal1", "Metal2", base_left, ring_bottom + 0.23, base_right, B_STRIP[1] - 0.05)
+    canvas.box("Metal1", base_left, ring_bottom + 0.23, base_right, base_strip[1])
+    canvas.via("Metal1", "Metal2", base_left, ring_bottom + 0.23, base_right, base_strip[1] - 0.05)
     b1_bottom = -6.6
-    canvas.box("Metal2", base_left, b1_bottom, base_right, B_STRIP[1] - 0.05)
+    canvas.box("Metal2", base_left, b1_bottom, base_right, base_strip[1] - 0.05)
     canvas.box("Metal2", base_left, b1_bottom, max(base_right, island[2]), island[3])
 
     # ----------------------------------------------------------------------
     # Q2 base: Metal1 plate, stack to the Cb plate above the devices
     # ----------------------------------------------------------------------
 
-    q2_base = upper(*B_STRIP)
+    q2_base = upper(*base_strip)
     b2_top = ring_top - 0.23
     canvas.box("Metal1", base_left, q2_base[0], base_right, b2_top)
     canvas.stack("Metal1", "Metal5", base_left, q2_base[0] + 0.08, base_right, b2_top)
