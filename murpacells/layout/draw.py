@@ -130,10 +130,7 @@ class Placed:
     def box(self, layer, purpose=0):
         """Bounding box of one layer's shapes."""
         boxes = self.boxes(layer, purpose)
-        whole = boxes[0]
-        for box in boxes[1:]:
-            whole = whole + box
-        return whole
+        return sum(boxes[1:], boxes[0])
 
 
 def snap5(value):
