@@ -29,7 +29,8 @@ layouts: $(HBT:%=build/gds/%.gds) $(HBT_NX:%=build/gds/%.gds)
 
 netlists: $(HBT:%=build/netlists/%.spice) $(HBT_NX:%=build/netlists/%.spice)
 
-build/gds/hbt_cell_%.gds build/netlists/hbt_cell_%.spice: murpacells/layout/hbt_cell.py murpacells/layout/hbt_params.py murpacells/kit.py
+build/gds/hbt_cell_%.gds build/netlists/hbt_cell_%.spice: murpacells/layout/hbt_cell.py murpacells/layout/hbt_params.py \
+                                                        murpacells/layout/draw.py murpacells/kit.py
 	@mkdir -p build/gds build/netlists
 	$(KLAYOUT) -zz -rd size=$* -rd root=$(CURDIR) -r murpacells/layout/hbt_cell.py
 
