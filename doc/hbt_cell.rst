@@ -49,9 +49,9 @@ current does not lift the Q2 base. The damping value Rd is provisional and is
 set by the stability study of the driver.
 
 The generator accepts every emitter count from Nx = 1 to 10, named
-``hbt_cell_nx1`` to ``hbt_cell_nx10``. Nx = 4, 7 and 10 draw the same layout as
-the three named sizes. The other seven counts are listed below with their
-element values. Each of them is a cell of ``signoff/primitives.toml`` and is
+``hbt_cell_nx1`` to ``hbt_cell_nx10``. A size only sets Nx, so Nx = 4, 7 and
+10 draw the three named sizes under another cell name. The other seven counts
+are listed below with their element values from ``hbt_params.unit_cell``. Each of them is a cell of ``signoff/primitives.toml`` and is
 held there for drc, lvs and pex, but no bench measures them and they carry no
 spec row.
 
@@ -88,15 +88,14 @@ Rs and Cs sit south of the ring, Rb2 north of it, and Rd east of it, with the
 top plate of Cb brought to Rd on TopMetal1. The strips, pads and plates are
 read back from the placed PCells, because the kit draws some of them
 differently at small sizes. At Nx = 1 the collector strip is too thin for a
-Via1 row and is widened. The TopMetal1 margin of a cap_cmim top plate varies
-from -0.03 to 0.55 um with its side, so the strap to Rd is kept within the
-height of the plate.
+Via1 row and is widened. The TopMetal1 margin of a cap_cmim top plate changes
+irregularly with its side, so the generator reads the plate back and keeps the
+strap to Rd within its height.
 
 Rs grows as 1/Nx while Cs and Cb grow as sqrt(Nx), so the small counts need
-extra joins. At Nx = 1 and 2 the in pad lies below the Cs plate (13.1 um below
-at Nx = 1), and a Metal5 bar along the plate's west margin reaches it. At
-Nx = 1 the Cb plate ends 3.2 um below the Q2 base stack, and a Metal5 bar over
-the devices joins them. The Q1 base plate is widened on Metal2 to the Cs island
+extra joins. At Nx = 1 and 2 the in pad lies below the Cs plate, and a Metal5
+bar along the plate's west margin reaches it. At Nx = 1 the Cb plate ends
+below the Q2 base stack, and a Metal5 bar over the devices joins them. The Q1 base plate is widened on Metal2 to the Cs island
 wherever the island lies beyond the emitter row.
 
 The cell areas from ``signoff run signoff/primitives.toml`` (figure
