@@ -31,9 +31,9 @@ INDUCTOR := $(SIZES:%=inductor_%)
 
 CELLS    := $(HBT) $(HBT_NX) $(BYPASS) $(CELL_ARRAY) $(WIRES) $(INDUCTOR)
 
-.PHONY: all layouts netlists models kpex extracted benches characterise test unit check-layout check-nets signoff clean
+.PHONY: all layouts netlists driver models kpex extracted benches characterise test unit check-layout check-nets signoff twotone-full study clean
 
-all: layouts netlists models extracted benches characterise
+all: layouts netlists driver models extracted benches characterise
 
 # --------------------------------------------------------------------------
 # Layouts and schematics
@@ -65,6 +65,13 @@ endef
 $(foreach primitive,cmim_array rppd_array damped_bypass,$(eval $(call primitive_rule,$(primitive),bypass)))
 $(foreach primitive,guard_ring ground_shield,$(eval $(call primitive_rule,$(primitive),shield)))
 $(foreach primitive,inductor topmetal_line,$(eval $(call primitive_rule,$(primitive),passive)))
+
+# the driver stage, netlisted from its schematic with the subcircuits it places
+driver: build/netlists/driver.spice
+
+build/netlists/driver.spice: xschem/driver.sch $(wildcard xschem/*.sym) murpacells/schematic.py murpacells/benches.py \
+                             build/netlists/hbt_cell_l.spice $(SIZES:%=build/netlists/damped_bypass_%.spice)
+	$(PYTHON) -m murpacells.schematic --cell driver --netlists build/netlists -o $@
 
 # --------------------------------------------------------------------------
 # Passive models
@@ -104,10 +111,20 @@ CACE_VENV := build/venv-cace
 CACE      := $(CACE_VENV)/bin/cace
 CACE_DUT  := build/cace/netlist/schematic/hbt_cell.spice
 
-benches: $(patsubst %,build/benches/%.spice,hbt_cell cmim_array rppd_array damped_bypass cell_array ground_shield inductor_s inductor_m inductor_l)
+BENCHES  := hbt_cell cmim_array rppd_array damped_bypass cell_array ground_shield inductor_s inductor_m inductor_l \
+            sparams compression devices twotone_ci twotone_full
+
+benches: $(BENCHES:%=build/benches/%.spice)
 
 build/benches/%.spice: xschem/tb/%.sch $(wildcard xschem/*.sym xschem/*.sch) murpacells/benches.py
 	$(PYTHON) -m murpacells.benches $< -o $@
+
+# one two-tone deck for each spacing, ci at 1 GHz and full at 100 MHz
+build/benches/twotone_ci.spice: xschem/tb/twotone.sch $(wildcard xschem/*.sym xschem/*.sch) murpacells/benches.py
+	$(PYTHON) -m murpacells.benches xschem/tb/twotone.sch --condition spacing=1e9 -o $@
+
+build/benches/twotone_full.spice: xschem/tb/twotone.sch $(wildcard xschem/*.sym xschem/*.sch) murpacells/benches.py
+	$(PYTHON) -m murpacells.benches xschem/tb/twotone.sch --condition spacing=100e6 -o $@
 
 # CACE 2.x needs Python 3.10 or newer
 .PHONY: cace
@@ -145,6 +162,26 @@ check-nets: layouts netlists
 
 signoff: all
 	signoff run signoff/primitives.toml
+	signoff run signoff/driver.toml -D spacing=ci
+
+# the 100 MHz two-tone run on the schematic, at each corner
+CORNERS  := tt slow fast
+
+twotone-full: driver models build/benches/twotone_full.spice
+	@rm -f build/twotone_full.tmp build/twotone_full.txt
+	@set -e; for corner in $(CORNERS); do \
+	    signoff sim signoff/driver.toml twotone --schematic --corner $$corner > build/twotone_full_$$corner.log; \
+	    grep -E '^(twotone |row )' build/twotone_full_$$corner.log >> build/twotone_full.tmp; \
+	done
+	mv build/twotone_full.tmp build/twotone_full.txt
+
+# design sweeps of doc/design.rst, outside CI
+STUDIES  := loadpull cells inductors timing
+
+study: driver models benches
+	@set -e; for sweep in $(STUDIES); do \
+	    $(PYTHON) -m murpacells.study $$sweep --jobs 2 -o build/study/$$sweep.txt; \
+	done
 
 clean:
 	rm -rf build

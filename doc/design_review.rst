@@ -1,18 +1,19 @@
 Design review
 =============
 
-The murpacells driver is a 28 GHz class AB cascode stage of four unit cells
-(UCs) in two segments. A replica mirror biases it, and a shunt regulator holds
-its cascode node. The plan for the driver, the architecture of murpacells, was
-examined twice before any layout was drawn. Each finding changed the plan or
-added a rule to the project, and it stays open until its test or run shows
-that the fix works. Section numbers in the tables refer to the architecture of
-murpacells.
+The murpacells driver is a 28 GHz class AB cascode stage. The plan had four
+unit cells (UCs) in two segments, and the compression study of doc/design.rst
+raised that to six UCs in three segments. A replica mirror biases it, and a
+shunt regulator holds its cascode node. The plan for the driver, the
+architecture of murpacells, was examined twice before any layout was drawn.
+Each finding changed the plan or added a rule to the project, and it stays
+open until its test or run shows that the fix works. Section numbers in the
+tables refer to the architecture of murpacells.
 
-The project holds only its skeleton and the first primitive so far. That
-primitive is the cascode unit cell hbt_cell at three sizes, with a bench for
-quiescent current and S21. Of the tests and runs below, only the 50 ohm bound
-on Rb2 of finding 1 exists so far.
+The primitives, the driver's schematic and its sparams, compression, devices
+and two-tone benches exist. The bias cell, the driver's layout and its
+extraction do not, so the benches feed the bias pins from testbench
+stand-ins and every figure below is from the schematic.
 
 1 Findings of the design review
 -------------------------------
@@ -46,14 +47,14 @@ in the table below.
      - blocks CI
      - Stepped drive over the top 10 dB only, with an 11 ns dwell and a 1.8 ps step where the recomputation agrees with 0.9 ps within 0.05 dB. One compression run on the extracted driver is timed before the budget is fixed (3.3, 3.6, 10).
      - timed ``signoff sim`` of compression on the extracted driver. A CI log with the count and time of every run.
-     - not built yet. No compression bench exists yet, so no run has been timed.
+     - partly covered. The compression bench was timed on the schematic (``murpacells.study timing``, doc/design.rst section 6): one CI run, 2 dB steps at 1.79 ps, takes 38.5 s on one core, and 0.89 ps moves OP1dB by 0.045 dB. The whole driver run took 34 CPU minutes. The 30 s target is missed, and the extracted driver cannot be timed until it has a layout.
    * - 3
      - Thermal lag of a ramped drive
      - Q2 moves 1.7 K per dB near compression, so a 0.1 dB/ns ramp lags 1 to 2 K rather than the planned 0.2 K. The 20 ns full two-tone window spans 2 dB of drive, and an FFT of that ramp leaks -31 dBc into the IM3 bins. A true -25 dBc then reads between -21.5 and -30.8 dBc, and p2t moves 1.8 to 2.9 dB.
      - blocks the p2t row in the full run
      - Each level is held constant for a dwell (2 tau in CI, 5 tau in the full run) and then for one window (3.3).
      - spectrum tests on synthetic stepped and ramped two-tone files with a known IM3. Stepped against ramped OP1dB at fast.
-     - not built yet
+     - partly covered. The compression and two-tone benches hold each level for an 11 ns dwell (27 ns at 100 MHz) before the window. tests/test_spectrum.py holds the recomputation to synthetic stepped and ramped two-tone files with a known IM3, and tests/test_driver_benches.py holds the bench figures at tt to it within 0.2 dB and 1 percentage point. Stepped against ramped OP1dB at fast has not been run.
    * - 4
      - Quiescent current and self-heating
      - iq came out at 48.6, 46.0 and 53.1 mA (tt, slow, fast) against 44 mA planned. Q1 heats by 21 to 25 K and the Nx = 1 replica by 10.6 K, so the core runs 11 to 22 % above its mirror ratio. The kit gives every npn13G2 a 10 % area spread, so a single replica puts an 11 % sigma on iq, about 72 mA at 3 sigma at fast.
@@ -74,14 +75,14 @@ in the table below.
      - fails named acceptance items
      - The factor of each fault comes from a sweep in the study and is stated in its patch. The load line is set by load-pull and never chosen to make a fault fail (1.7, 7.3).
      - s21 sweep against the inductor factor, op1db sweep against the UC count, then ``signoff run`` with each fault
-     - not built yet
+     - covered on the schematic. The s21 sweep against the inductor factor and the op1db sweep against the UC count are in doc/design.rst sections 4 and 5. array_shrunk (six UCs to four, 10.6 dBm at slow) is caught by spec:op1db in signoff. inductor_size (Li halved, 12.9 dB at slow) is not caught by spec:s21 and stands as a listed miss, with the figure, in signoff/pending.
    * - 7
      - Inner-net probes void binding figures
      - kpex names a net only from a layout label, and signoff renames nothing inside the project's own extraction. Printing a missing node is an ngspice error that voids the whole run, so op1db would be lost together with the per-HBT vce_peak figures.
      - blocks a binding row
      - Binding figures come from port nodes only, and inner-net figures sit in the devices bench. Inner nets are labelled in the top cell and named from the LVS cross-reference (3.2).
      - a test that every node named by a bench exists in the extracted netlist. ``signoff sim`` of each bench on the extracted driver.
-     - not built yet
+     - partly covered. compression and twotone print figures of port nodes only, and the per-HBT VCE and the cascode shift are in the devices bench, which probes v(xdut.xK.c1) literally. The locked stretch row vce_peak names compression.vce_peak_v, so it is reported as not measured. The node test against the extracted netlist waits for the layout.
 
 Two further remarks needed no design change. The 0.5 dB output-match loss
 holds for an inductor Q of 12 at a loaded Q near 1, and the sg13_lv gate
@@ -123,7 +124,7 @@ rules are listed in the table below.
      - two-tone bench (3.3, 3.4)
      - Only the 1 GHz deck is gated. With a 5.4 ns thermal time constant (corner near 29 MHz) the ripple at 100 MHz is about ten times larger, so a driver with 10.4 dBm at 1 GHz and 9.5 dBm at 100 MHz at slow still gets SIGNOFF PASS.
      - Before each release the 100 MHz two-tone bench runs on the extracted netlist at all three corners and is held to the p2t limit of 10 dBm. A miss stands in signoff/pending, which blocks the release.
-     - not built yet; listed as murpacells:miss:review2-4 in signoff/pending
+     - partly built. ``signoff/driver.toml`` names the two-tone deck by its spacing (full at 100 MHz by default, ci at 1 GHz with ``-D spacing=ci``), each deck prints its spacing, and a goal holds it to the spacing of the run. The 100 MHz run on the extracted netlist needs the layout, so the case stays listed as murpacells:miss:review2-4 in signoff/pending.
 
 3 Upkeep
 --------

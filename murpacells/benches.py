@@ -16,6 +16,10 @@ PLACEHOLDER = re.compile(r"CACE(\{[^}\n]*\}|\[[^\]\n]*\])")
 CORNER_LIB = re.compile(r"(?i)^\.lib\s+['\"]?(?:\S*/)?corner(?:HBT|RES|CAP|MOSlv|MOShv|DIO)\.lib['\"]?\s+\S+\s*$")
 DATA_FILE = re.compile(r"CACE\{simpath\}/CACE\{filename\}_CACE\{N\}(\.\w+)")
 FIGURE = re.compile(r"(?i)^(print|meas|measure)\s+\S|^echo\b.*\b\w+\s*=\s*\S")
+CONDITION = re.compile(r"^(\w+)=(\S+)$")
+
+# placeholders that the conversion maps itself
+OWN = ("vdd", "simpath", "filename", "N", "DUT_path")
 
 
 class BenchError(Exception):
@@ -26,10 +30,16 @@ class BenchError(Exception):
 # Conversion
 # --------------------------------------------------------------------------
 
-def convert(netlist, name):
+def convert(netlist, name, conditions=None):
+    conditions = conditions or {}
     lines = netlist.splitlines()
     if not lines:
         raise BenchError(f"{name}: the netlist is empty")
+    for condition in conditions:
+        if condition in OWN:
+            raise BenchError(f"{name}: CACE{{{condition}}} is set by the conversion, not by a condition")
+        if f"CACE{{{condition}}}" not in netlist:
+            raise BenchError(f"{name}: the testbench has no CACE{{{condition}}}, so the condition {condition} would change nothing")
 
     kept = [f"* {name} testbench"]
     control = False
@@ -38,6 +48,8 @@ def convert(netlist, name):
     supply = False
 
     for number, line in enumerate(lines[1:], start=2):
+        for condition, value in conditions.items():
+            line = line.replace(f"CACE{{{condition}}}", value)
         word = line.split()[0].lower() if line.split() else ""
 
         # models, temperature and cells come from signoff
@@ -94,25 +106,21 @@ def xschemrc():
     return path
 
 
-def netlist(schematic):
+def run_xschem(schematic, symbols, tcl="", strict=False):
+    """Netlist one schematic with the kit's xschemrc and the project's symbols, and return the text."""
     schematic = Path(schematic).resolve()
-    if not schematic.is_file():
-        raise BenchError(f"{schematic}: no such testbench")
 
     # xschem may exit 1 without a netlist where HOME has no .xschem
     (Path.home() / ".xschem").mkdir(parents=True, exist_ok=True)
-
-    # Project symbols sit one folder above the testbenches (xschem/ above xschem/tb/)
-    symbols = schematic.parent.parent
     environment = dict(os.environ, PDK=kit.KIT)
 
-    with tempfile.TemporaryDirectory(prefix="bench-") as folder:
+    with tempfile.TemporaryDirectory(prefix="xschem-") as folder:
         output = Path(folder) / f"{schematic.stem}.spice"
         log = Path(folder) / "xschem.log"
         command = [
             "xschem", "-n", "-s", "-q", "-x",
             "--rcfile", str(xschemrc()),
-            "--tcl", f"set undo_type memory; append XSCHEM_LIBRARY_PATH :{symbols}",
+            "--tcl", f"set undo_type memory; {tcl}append XSCHEM_LIBRARY_PATH :{symbols}",
             "-o", folder, "-N", output.name, "-l", str(log),
             str(schematic),
         ]
@@ -125,7 +133,7 @@ def netlist(schematic):
 
         messages = log.read_text(errors="replace") if log.is_file() else ""
         problems = [line for line in (messages + done.stderr).splitlines() if line.startswith("Error")]
-        if done.returncode != 0:
+        if done.returncode != 0 or (strict and problems):
             raise BenchError(f"{schematic.name}: xschem exited with {done.returncode}: " + ("; ".join(problems) or done.stderr.strip() or "no message"))
         if not output.is_file():
             raise BenchError(f"{schematic.name}: xschem wrote no netlist")
@@ -138,18 +146,42 @@ def netlist(schematic):
     return text
 
 
+def netlist(schematic):
+    schematic = Path(schematic).resolve()
+    if not schematic.is_file():
+        raise BenchError(f"{schematic}: no such testbench")
+
+    # Project symbols sit one folder above the testbenches (xschem/ above xschem/tb/)
+    return run_xschem(schematic, schematic.parent.parent)
+
+
 # --------------------------------------------------------------------------
 # Command line
 # --------------------------------------------------------------------------
+
+def parse_conditions(pairs):
+    conditions = {}
+    for pair in pairs:
+        match = CONDITION.match(pair)
+        if not match:
+            raise BenchError(f"--condition {pair!r} is not NAME=VALUE")
+        if match[1] in conditions:
+            raise BenchError(f"--condition {match[1]} is given twice")
+        conditions[match[1]] = match[2]
+    return conditions
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m murpacells.benches", description="Netlist an xschem testbench and write the deck that signoff reads.")
     parser.add_argument("schematic", type=Path)
     parser.add_argument("-o", "--output", type=Path, required=True)
+    parser.add_argument("--condition", action="append", default=[], metavar="NAME=VALUE",
+                        help="value of a CACE condition placeholder CACE{NAME} (repeatable)")
     arguments = parser.parse_args(argv)
 
     try:
-        deck = convert(netlist(arguments.schematic), arguments.schematic.stem)
+        conditions = parse_conditions(arguments.condition)
+        deck = convert(netlist(arguments.schematic), arguments.schematic.stem, conditions)
     except BenchError as error:
         print(f"benches: {error}", file=sys.stderr)
         return 1

@@ -258,6 +258,20 @@ def test_last_level_at_the_1db_point(tmp_path, capsys, past, brackets):
         assert code != 0 and not out and "never falls 1 dB" in err
 
 
+@pytest.mark.parametrize("past, brackets", [(-0.02, True), (0.02, False)])
+def test_first_step_at_the_1db_point(tmp_path, capsys, past, brackets):
+    reference = compression_pins()[0]
+    _, pin_1db = limiter_op1db(reference)
+    pins = [reference] + [pin_1db + past + step for step in (0, 1, 2, 3)]
+    waveforms, schedule = stepped(tmp_path, pins, 0.5e-9, 0.25e-9, limiter, limiter_current)
+    code, out, err = run(["compression", waveforms, "--schedule", schedule, *SUPPLIES], capsys)
+    if brackets:
+        assert code == 0, err
+        assert abs(figures(out)["op1db_dbm"] - limiter_op1db(reference)[0]) < 0.05
+    else:
+        assert code != 0 and not out and "below the stepped range" in err
+
+
 def test_hand_computed_case(capsys):
     """good.dat holds gains of 15, 14.8, 14.5, 13.8 and 13 dB at 8 points per period."""
     code, out, err = run(["compression", CASES / "good.dat", "--schedule", CASES / "good.sched",

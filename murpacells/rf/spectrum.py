@@ -284,6 +284,10 @@ def compression_figures(levels):
         worst = max(range(len(levels)), key=lambda number: drops[number])
         raise SpectrumError(f"the gain never falls {DROP:g} dB below the reference of {reference:.3f} dB within "
                             f"the stepped range (at most {drops[worst]:.3f} dB, at {levels[worst].pin_dbm:g} dBm in)")
+    # The reference sits 9 dB below the steps, so a crossing before the first step is out of range.
+    if index == 1:
+        raise SpectrumError(f"the gain already falls {drops[1]:.3f} dB below the reference at the first step "
+                            f"({levels[1].pin_dbm:g} dBm in), so the 1 dB point lies below the stepped range")
     below, above = levels[index - 1], levels[index]
     return {
         "op1db_dbm":    between(below.pout_dbm, above.pout_dbm, fraction),

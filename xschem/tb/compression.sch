@@ -1,0 +1,203 @@
+v {xschem version=3.4.7 file_version=1.2
+* ==========================================================================
+* compression.sch   driver gain compression, stepped drive at 28 GHz
+* ==========================================================================
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Each drive level is held 11 ns for the self-heating to settle, then measured over 14 periods.} -40 -520 0 0 0.3 0.3 {}
+T {Supplies reach the chip through the bond-wire model. The bias stand-in and the ideal cascode source give way to the bias cell.} -40 -420 0 0 0.3 0.3 {}
+C {devices/vsource.sym} 0 -200 0 0 {name=Vcc value=CACE\{vdd\} savecurrent=false}
+N 0 -230 0 -250 {lab=vcc_feed}
+C {devices/lab_pin.sym} 0 -250 1 0 {name=p1 sig_type=std_logic lab=vcc_feed}
+N 0 -170 0 -150 {lab=GND}
+C {devices/gnd.sym} 0 -150 0 0 {name=l1 lab=GND}
+C {bondwire.sym} 200 -280 0 0 {name=xw_vcc}
+N 140 -280 120 -280 {lab=vcc_feed}
+C {devices/lab_pin.sym} 120 -280 0 0 {name=p2 sig_type=std_logic lab=vcc_feed}
+N 260 -280 280 -280 {lab=vcc}
+C {devices/lab_pin.sym} 280 -280 2 0 {name=p3 sig_type=std_logic lab=vcc}
+C {devices/vsource.sym} 0 0 0 0 {name=Vcas value=1.9 savecurrent=false}
+N 0 -30 0 -50 {lab=vcas_feed}
+C {devices/lab_pin.sym} 0 -50 1 0 {name=p4 sig_type=std_logic lab=vcas_feed}
+N 0 30 0 50 {lab=GND}
+C {devices/gnd.sym} 0 50 0 0 {name=l2 lab=GND}
+C {bondwire.sym} 200 -80 0 0 {name=xw_vcas}
+N 140 -80 120 -80 {lab=vcas_feed}
+C {devices/lab_pin.sym} 120 -80 0 0 {name=p5 sig_type=std_logic lab=vcas_feed}
+N 260 -80 280 -80 {lab=vcas}
+C {devices/lab_pin.sym} 280 -80 2 0 {name=p6 sig_type=std_logic lab=vcas}
+C {bias_standin.sym} 0 160 0 0 {name=xbias}
+N 60 160 80 160 {lab=bias}
+C {devices/lab_pin.sym} 80 160 2 0 {name=p7 sig_type=std_logic lab=bias}
+N 0 200 0 220 {lab=GND}
+C {devices/gnd.sym} 0 220 0 0 {name=l3 lab=GND}
+C {bondwire.sym} 200 120 0 0 {name=xw_bias}
+N 140 120 120 120 {lab=bias}
+C {devices/lab_pin.sym} 120 120 0 0 {name=p8 sig_type=std_logic lab=bias}
+N 260 120 280 120 {lab=iref}
+C {devices/lab_pin.sym} 280 120 2 0 {name=p9 sig_type=std_logic lab=iref}
+C {devices/vsource.sym} 420 160 0 0 {name=Vamp value="PWL(0 0 1 0)" savecurrent=false}
+N 420 130 420 110 {lab=amp}
+C {devices/lab_pin.sym} 420 110 1 0 {name=p10 sig_type=std_logic lab=amp}
+N 420 190 420 210 {lab=GND}
+C {devices/gnd.sym} 420 210 0 0 {name=l4 lab=GND}
+C {devices/bsource.sym} 540 160 0 0 {name=Bdrive VAR=V FUNC="v(amp)*sin(6.283185307179586*28e9*time)" m=1}
+N 540 130 540 110 {lab=src}
+C {devices/lab_pin.sym} 540 110 1 0 {name=p11 sig_type=std_logic lab=src}
+N 540 190 540 210 {lab=GND}
+C {devices/gnd.sym} 540 210 0 0 {name=l5 lab=GND}
+C {devices/res.sym} 660 160 0 0 {name=Rsrc value=50 m=1}
+N 660 130 660 110 {lab=src}
+C {devices/lab_pin.sym} 660 110 1 0 {name=p12 sig_type=std_logic lab=src}
+N 660 190 660 210 {lab=rf_in}
+C {devices/lab_pin.sym} 660 210 3 0 {name=p13 sig_type=std_logic lab=rf_in}
+C {driver.sym} 900 0 0 0 {name=xdut}
+N 800 0 780 0 {lab=rf_in}
+C {devices/lab_pin.sym} 780 0 0 0 {name=p14 sig_type=std_logic lab=rf_in}
+N 1000 0 1020 0 {lab=rf_out}
+C {devices/lab_pin.sym} 1020 0 2 0 {name=p15 sig_type=std_logic lab=rf_out}
+N 860 -80 860 -120 {lab=vcc}
+C {devices/lab_pin.sym} 860 -120 1 0 {name=p16 sig_type=std_logic lab=vcc}
+N 900 -80 900 -100 {lab=iref}
+C {devices/lab_pin.sym} 900 -100 1 0 {name=p17 sig_type=std_logic lab=iref}
+N 940 -80 940 -120 {lab=vcas}
+C {devices/lab_pin.sym} 940 -120 1 0 {name=p18 sig_type=std_logic lab=vcas}
+N 900 80 900 100 {lab=GND}
+C {devices/gnd.sym} 900 100 0 0 {name=l6 lab=GND}
+C {devices/res.sym} 1100 160 0 0 {name=Rload value=50 m=1}
+N 1100 130 1100 110 {lab=rf_out}
+C {devices/lab_pin.sym} 1100 110 1 0 {name=p19 sig_type=std_logic lab=rf_out}
+N 1100 190 1100 210 {lab=GND}
+C {devices/gnd.sym} 1100 210 0 0 {name=l7 lab=GND}
+C {devices/code_shown.sym} 0 400 0 0 {name=MODELS only_toplevel=true value="
+.lib cornerHBT.lib hbt_CACE\{hbt\}
+.lib cornerRES.lib res_CACE\{res\}
+.lib cornerCAP.lib cap_CACE\{cap\}
+.lib cornerMOSlv.lib mos_CACE\{corner\}
+.temp CACE\{temperature\}
+.include CACE\{DUT_path\}
+"}
+C {devices/code_shown.sym} 600 400 0 0 {name=CONTROL only_toplevel=true value="
+.control
+* nominal input 1 dB point at tt, available power of the source
+let pin_1db_dbm     = -1.5
+
+* ngspice starts two threads whatever OMP_NUM_THREADS says, so one is set here.
+set num_threads = 1
+
+* time grid, 20 points per period of f0
+let f0              = 28e9
+let step            = 1/(20*f0)
+let max_step        = step
+let ramp_steps      = 40
+
+* Levels: a reference 15 dB below the 1 dB point, then steps from 6 dB below to 4 dB
+* above it. The steps are 2 dB rather than 1 dB to keep the 40 mismatch runs within
+* the CI time, and the study records what that moves.
+let level_step_db   = 2
+let levels          = 10/level_step_db + 2
+let dwell_steps     = 20*308
+let window_steps    = 20*14
+let pin_dbm         = vector(levels)
+let pin_dbm[0]      = pin_1db_dbm - 15
+let k = 1
+while k lt levels
+  let pin_dbm[$&k] = pin_1db_dbm - 6 + (k - 1)*level_step_db
+  let k = k + 1
+end
+let amplitude       = 2*sqrt(2*50*1e-3*10^(pin_dbm/10))
+
+* drive waveform, each level held for its dwell and window, 40 steps of ramp
+let segment_steps   = dwell_steps + window_steps
+let corners         = vector(4*levels)
+let k = 0
+while k lt levels
+  let at = 4*k
+  let av = at + 1
+  let corners[$&at] = (k*segment_steps + ramp_steps)*step
+  let corners[$&av] = amplitude[$&k]
+  let at = at + 2
+  let av = av + 2
+  let corners[$&at] = (k + 1)*segment_steps*step
+  let corners[$&av] = amplitude[$&k]
+  let k = k + 1
+end
+let corners[0] = 0
+alter @vamp[pwl] = corners
+
+* schedule file for murpacells.rf.spectrum
+setplot new
+let window_start_s  = (vector(levels)*segment_steps + dwell_steps)*step
+let window_length_s = window_steps*step + 0*window_start_s
+let schedule_pin    = pin_dbm
+setscale schedule_pin
+set numdgt = 12
+set wr_singlescale
+unset wr_vecnames
+wrdata CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.sched window_start_s window_length_s
+
+save v(rf_out) v(vcc) i(vcc) v(bias) i(v.xbias.vsense) v(vcas_feed) i(vcas)
+
+* The grid step is written out because $& prints six digits, and linearize takes it from tran.
+let stop_s = levels*segment_steps*step
+tran 1.7857142857142857e-12 $&stop_s 0 $&max_step
+
+* raw nodes on the uniform grid
+linearize
+set wr_vecnames
+wrdata CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.wave v(rf_out) v(vcc) i(vcc) v(bias) i(v.xbias.vsense) v(vcas_feed) i(vcas)
+let supply_w = -v(vcc)*i(vcc) - v(vcas_feed)*i(vcas) - v(bias)*i(v.xbias.vsense)
+let out_v = v(rf_out)
+
+* fundamental and DC power in each window
+let pout_dbm = vector(levels)
+let pdc_w = vector(levels)
+let pae_pct = vector(levels)
+let k = 0
+while k lt levels
+  let first = k*segment_steps + dwell_steps
+  let last = first + window_steps - 1
+  let window_t = time[$&first,$&last]
+  let window_v = out_v[$&first,$&last]
+  let pdc_w[$&k] = mean(supply_w[$&first,$&last])
+  let inphase = 2*mean(window_v*cos(2*pi*f0*window_t))
+  let quadrature = 2*mean(window_v*sin(2*pi*f0*window_t))
+  let tone_w = (inphase^2 + quadrature^2)/(2*50)
+  let pout_dbm[$&k] = 10*log10(tone_w/1e-3)
+  let pae_pct[$&k] = 100*(tone_w - 1e-3*10^(pin_dbm[$&k]/10))/pdc_w[$&k]
+  let k = k + 1
+end
+
+* 1 dB compression point, between two stepped levels
+let level_gain_db = pout_dbm - pin_dbm
+let drop_db = level_gain_db[0] - level_gain_db
+let crossing = 0
+let k = 1
+while k lt levels
+  if drop_db[$&k] ge 1
+    let crossing = k
+    break
+  end
+  let k = k + 1
+end
+
+* figures
+let gain_db = level_gain_db[0]
+let psat_dbm = vecmax(pout_dbm)
+let pae_peak_pct = vecmax(pae_pct)
+print gain_db psat_dbm pae_peak_pct
+if crossing ge 2
+  let below = crossing - 1
+  let fraction = (1 - drop_db[$&below])/(drop_db[$&crossing] - drop_db[$&below])
+  let op1db_dbm = pout_dbm[$&below] + fraction*(pout_dbm[$&crossing] - pout_dbm[$&below])
+  print op1db_dbm
+  echo $&op1db_dbm $&gain_db $&psat_dbm $&pae_peak_pct > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+else
+  echo compression: no 1 dB point between the steps, so op1db_dbm is not given
+end
+.endc
+"}

@@ -1,0 +1,236 @@
+v {xschem version=3.4.7 file_version=1.2
+* ==========================================================================
+* devices.sch   HBT voltage peaks and cascode node shift under drive
+* ==========================================================================
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {The compression drive, carried to 5 dB past the nominal 1 dB point. Figures from inner nets live here only.} -40 -520 0 0 0.3 0.3 {}
+T {Supplies reach the chip through the bond-wire model. The bias stand-in and the ideal cascode source give way to the bias cell.} -40 -420 0 0 0.3 0.3 {}
+C {devices/vsource.sym} 0 -200 0 0 {name=Vcc value=CACE\{vdd\} savecurrent=false}
+N 0 -230 0 -250 {lab=vcc_feed}
+C {devices/lab_pin.sym} 0 -250 1 0 {name=p1 sig_type=std_logic lab=vcc_feed}
+N 0 -170 0 -150 {lab=GND}
+C {devices/gnd.sym} 0 -150 0 0 {name=l1 lab=GND}
+C {bondwire.sym} 200 -280 0 0 {name=xw_vcc}
+N 140 -280 120 -280 {lab=vcc_feed}
+C {devices/lab_pin.sym} 120 -280 0 0 {name=p2 sig_type=std_logic lab=vcc_feed}
+N 260 -280 280 -280 {lab=vcc}
+C {devices/lab_pin.sym} 280 -280 2 0 {name=p3 sig_type=std_logic lab=vcc}
+C {devices/vsource.sym} 0 0 0 0 {name=Vcas value=1.9 savecurrent=false}
+N 0 -30 0 -50 {lab=vcas_feed}
+C {devices/lab_pin.sym} 0 -50 1 0 {name=p4 sig_type=std_logic lab=vcas_feed}
+N 0 30 0 50 {lab=GND}
+C {devices/gnd.sym} 0 50 0 0 {name=l2 lab=GND}
+C {bondwire.sym} 200 -80 0 0 {name=xw_vcas}
+N 140 -80 120 -80 {lab=vcas_feed}
+C {devices/lab_pin.sym} 120 -80 0 0 {name=p5 sig_type=std_logic lab=vcas_feed}
+N 260 -80 280 -80 {lab=vcas}
+C {devices/lab_pin.sym} 280 -80 2 0 {name=p6 sig_type=std_logic lab=vcas}
+C {bias_standin.sym} 0 160 0 0 {name=xbias}
+N 60 160 80 160 {lab=bias}
+C {devices/lab_pin.sym} 80 160 2 0 {name=p7 sig_type=std_logic lab=bias}
+N 0 200 0 220 {lab=GND}
+C {devices/gnd.sym} 0 220 0 0 {name=l3 lab=GND}
+C {bondwire.sym} 200 120 0 0 {name=xw_bias}
+N 140 120 120 120 {lab=bias}
+C {devices/lab_pin.sym} 120 120 0 0 {name=p8 sig_type=std_logic lab=bias}
+N 260 120 280 120 {lab=iref}
+C {devices/lab_pin.sym} 280 120 2 0 {name=p9 sig_type=std_logic lab=iref}
+C {devices/vsource.sym} 420 160 0 0 {name=Vamp value="PWL(0 0 1 0)" savecurrent=false}
+N 420 130 420 110 {lab=amp}
+C {devices/lab_pin.sym} 420 110 1 0 {name=p10 sig_type=std_logic lab=amp}
+N 420 190 420 210 {lab=GND}
+C {devices/gnd.sym} 420 210 0 0 {name=l4 lab=GND}
+C {devices/bsource.sym} 540 160 0 0 {name=Bdrive VAR=V FUNC="v(amp)*sin(6.283185307179586*28e9*time)" m=1}
+N 540 130 540 110 {lab=src}
+C {devices/lab_pin.sym} 540 110 1 0 {name=p11 sig_type=std_logic lab=src}
+N 540 190 540 210 {lab=GND}
+C {devices/gnd.sym} 540 210 0 0 {name=l5 lab=GND}
+C {devices/res.sym} 660 160 0 0 {name=Rsrc value=50 m=1}
+N 660 130 660 110 {lab=src}
+C {devices/lab_pin.sym} 660 110 1 0 {name=p12 sig_type=std_logic lab=src}
+N 660 190 660 210 {lab=rf_in}
+C {devices/lab_pin.sym} 660 210 3 0 {name=p13 sig_type=std_logic lab=rf_in}
+C {driver.sym} 900 0 0 0 {name=xdut}
+N 800 0 780 0 {lab=rf_in}
+C {devices/lab_pin.sym} 780 0 0 0 {name=p14 sig_type=std_logic lab=rf_in}
+N 1000 0 1020 0 {lab=rf_out}
+C {devices/lab_pin.sym} 1020 0 2 0 {name=p15 sig_type=std_logic lab=rf_out}
+N 860 -80 860 -120 {lab=vcc}
+C {devices/lab_pin.sym} 860 -120 1 0 {name=p16 sig_type=std_logic lab=vcc}
+N 900 -80 900 -100 {lab=iref}
+C {devices/lab_pin.sym} 900 -100 1 0 {name=p17 sig_type=std_logic lab=iref}
+N 940 -80 940 -120 {lab=vcas}
+C {devices/lab_pin.sym} 940 -120 1 0 {name=p18 sig_type=std_logic lab=vcas}
+N 900 80 900 100 {lab=GND}
+C {devices/gnd.sym} 900 100 0 0 {name=l6 lab=GND}
+C {devices/res.sym} 1100 160 0 0 {name=Rload value=50 m=1}
+N 1100 130 1100 110 {lab=rf_out}
+C {devices/lab_pin.sym} 1100 110 1 0 {name=p19 sig_type=std_logic lab=rf_out}
+N 1100 190 1100 210 {lab=GND}
+C {devices/gnd.sym} 1100 210 0 0 {name=l7 lab=GND}
+C {devices/code_shown.sym} 0 400 0 0 {name=MODELS only_toplevel=true value="
+.lib cornerHBT.lib hbt_CACE\{hbt\}
+.lib cornerRES.lib res_CACE\{res\}
+.lib cornerCAP.lib cap_CACE\{cap\}
+.lib cornerMOSlv.lib mos_CACE\{corner\}
+.temp CACE\{temperature\}
+.include CACE\{DUT_path\}
+"}
+C {devices/code_shown.sym} 600 400 0 0 {name=CONTROL only_toplevel=true value="
+.control
+* nominal input 1 dB point at tt, available power of the source
+let pin_1db_dbm     = -1.5
+
+* ngspice starts two threads whatever OMP_NUM_THREADS says, so one is set here.
+set num_threads = 1
+
+* time grid, 20 points per period of f0
+let f0              = 28e9
+let step            = 1/(20*f0)
+let max_step        = step
+let ramp_steps      = 40
+let levels          = 13
+
+* levels: a reference 15 dB below the 1 dB point, then 1 dB steps from 6 dB below
+let dwell_steps     = 20*308
+let window_steps    = 20*14
+let pin_dbm         = vector(levels)
+let pin_dbm[0]      = pin_1db_dbm - 15
+let k = 1
+while k lt levels
+  let pin_dbm[$&k] = pin_1db_dbm - 7 + k
+  let k = k + 1
+end
+let amplitude       = 2*sqrt(2*50*1e-3*10^(pin_dbm/10))
+
+* drive waveform, each level held for its dwell and window, 40 steps of ramp
+let segment_steps   = dwell_steps + window_steps
+let corners         = vector(4*levels)
+let k = 0
+while k lt levels
+  let at = 4*k
+  let av = at + 1
+  let corners[$&at] = (k*segment_steps + ramp_steps)*step
+  let corners[$&av] = amplitude[$&k]
+  let at = at + 2
+  let av = av + 2
+  let corners[$&at] = (k + 1)*segment_steps*step
+  let corners[$&av] = amplitude[$&k]
+  let k = k + 1
+end
+let corners[0] = 0
+alter @vamp[pwl] = corners
+
+* schedule file for murpacells.rf.spectrum
+setplot new
+let window_start_s  = (vector(levels)*segment_steps + dwell_steps)*step
+let window_length_s = window_steps*step + 0*window_start_s
+let schedule_pin    = pin_dbm
+setscale schedule_pin
+set numdgt = 12
+set wr_singlescale
+unset wr_vecnames
+wrdata CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.sched window_start_s window_length_s
+
+save v(rf_out) v(vcc) i(vcc) v(bias) i(v.xbias.vsense) v(vcas_feed) i(vcas) v(xdut.x1.c1) v(xdut.x2.c1) v(xdut.x3.c1) v(xdut.x4.c1) v(xdut.x5.c1) v(xdut.x6.c1) v(xdut.core_out) v(vcas)
+
+* The grid step is written out because $& prints six digits, and linearize takes it from tran.
+let stop_s = levels*segment_steps*step
+tran 1.7857142857142857e-12 $&stop_s 0 $&max_step
+
+* VCE of every HBT over the whole run, Q1 from c1 to ground, Q2 from the core output to c1
+let q1_peaks = vector(6)
+let q2_peaks = vector(6)
+let q1_peaks[0] = vecmax(v(xdut.x1.c1))
+let q1_peaks[1] = vecmax(v(xdut.x2.c1))
+let q1_peaks[2] = vecmax(v(xdut.x3.c1))
+let q1_peaks[3] = vecmax(v(xdut.x4.c1))
+let q1_peaks[4] = vecmax(v(xdut.x5.c1))
+let q1_peaks[5] = vecmax(v(xdut.x6.c1))
+let q2_peaks[0] = vecmax(v(xdut.core_out) - v(xdut.x1.c1))
+let q2_peaks[1] = vecmax(v(xdut.core_out) - v(xdut.x2.c1))
+let q2_peaks[2] = vecmax(v(xdut.core_out) - v(xdut.x3.c1))
+let q2_peaks[3] = vecmax(v(xdut.core_out) - v(xdut.x4.c1))
+let q2_peaks[4] = vecmax(v(xdut.core_out) - v(xdut.x5.c1))
+let q2_peaks[5] = vecmax(v(xdut.core_out) - v(xdut.x6.c1))
+let q1_vce_peak_v = vecmax(q1_peaks)
+let q2_vce_peak_v = vecmax(q2_peaks)
+let vce_peak_v = vecmax(q1_peaks)
+if q2_vce_peak_v gt q1_vce_peak_v
+  let vce_peak_v = q2_vce_peak_v
+end
+print vce_peak_v q1_vce_peak_v q2_vce_peak_v
+
+* linearize starts a new plot without these, so the data file takes them from variables
+set vce_peak_text = $&vce_peak_v
+set q1_vce_peak_text = $&q1_vce_peak_v
+set q2_vce_peak_text = $&q2_vce_peak_v
+
+* raw nodes on the uniform grid
+linearize
+set wr_vecnames
+wrdata CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.wave v(rf_out) v(vcc) i(vcc) v(bias) i(v.xbias.vsense) v(vcas_feed) i(vcas)
+let supply_w = -v(vcc)*i(vcc) - v(vcas_feed)*i(vcas) - v(bias)*i(v.xbias.vsense)
+let out_v = v(rf_out)
+let vcas_v = v(vcas)
+
+* fundamental and cascode node mean in each window
+let vcas_mean_v = vector(levels)
+let pout_dbm = vector(levels)
+let pdc_w = vector(levels)
+let pae_pct = vector(levels)
+let k = 0
+while k lt levels
+  let first = k*segment_steps + dwell_steps
+  let last = first + window_steps - 1
+  let window_t = time[$&first,$&last]
+  let window_v = out_v[$&first,$&last]
+  let pdc_w[$&k] = mean(supply_w[$&first,$&last])
+  let inphase = 2*mean(window_v*cos(2*pi*f0*window_t))
+  let quadrature = 2*mean(window_v*sin(2*pi*f0*window_t))
+  let tone_w = (inphase^2 + quadrature^2)/(2*50)
+  let pout_dbm[$&k] = 10*log10(tone_w/1e-3)
+  let pae_pct[$&k] = 100*(tone_w - 1e-3*10^(pin_dbm[$&k]/10))/pdc_w[$&k]
+  let vcas_mean_v[$&k] = mean(vcas_v[$&first,$&last])
+  let k = k + 1
+end
+
+* 1 dB compression point, between two stepped levels
+let level_gain_db = pout_dbm - pin_dbm
+let drop_db = level_gain_db[0] - level_gain_db
+let crossing = 0
+let k = 1
+while k lt levels
+  if drop_db[$&k] ge 1
+    let crossing = k
+    break
+  end
+  let k = k + 1
+end
+
+* largest cascode node shift from the reference window, up to the 1 dB point
+if crossing ge 2
+  let shift_v = vcas_mean_v - vcas_mean_v[0]
+  let below = crossing - 1
+  let fraction = (1 - drop_db[$&below])/(drop_db[$&crossing] - drop_db[$&below])
+  let largest_v = abs(shift_v[$&below] + fraction*(shift_v[$&crossing] - shift_v[$&below]))
+  let k = 1
+  while k le below
+    if abs(shift_v[$&k]) gt largest_v
+      let largest_v = abs(shift_v[$&k])
+    end
+    let k = k + 1
+  end
+  let vcas_shift_mv = 1000*largest_v
+  print vcas_shift_mv
+  echo $vce_peak_text $q1_vce_peak_text $q2_vce_peak_text $&vcas_shift_mv > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+else
+  echo devices: no 1 dB point between the steps, so vcas_shift_mv is not given
+end
+.endc
+"}

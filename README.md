@@ -9,7 +9,7 @@ Two commands do everything on a fresh machine of the project's kind (the PDK in 
 | Command     | Does                                                                                 |
 |-------------|--------------------------------------------------------------------------------------|
 | `make`      | builds every layout and schematic netlist, converts the testbenches, and characterises hbt_cell at the three locked corners with CACE |
-| `make test` | the above, the unit tests, the project's layout checks (`make check-layout`, `make check-nets`) and `signoff run signoff/primitives.toml` |
+| `make test` | the above, the unit tests, the project's layout checks (`make check-layout`, `make check-nets`), `signoff run signoff/primitives.toml` and `signoff run signoff/driver.toml -D spacing=ci` |
 
 CI runs `.ci/run`, which installs the Python packages and then calls `make test`. CACE 2.13 is installed from PyPI into `build/venv-cace` on first use.
 
@@ -57,17 +57,23 @@ signoff's lvs refuses guard_ring, ground_shield and topmetal_line, whose schemat
 
 The inductor cells are simulated with the project's lumped inductor2 model (`build/models/passives.lib`, doc/passives.rst) on the netlist that `murpacells.extract` writes with klayout-pex (doc/extraction.rst). kpex runs in its own Python 3.12 venv, `build/venv-kpex`, which `.ci/run` creates with `make kpex`.
 
-## 4 Repository
+## 4 Driver stage
+
+The 28 GHz driver is drawn in `xschem/driver.sch`: six hbt_cell_l unit cells in three segments, shunt resonators of inductor2 at each segment's input and output, and an L-C-L pi match at each side. `make driver` writes its schematic netlist, `build/netlists/driver.spice`. The bias cell is not built yet, so the driver has a temporary vcas pin and its iref pin carries the base-bias node, and the testbenches feed both from stand-ins through the bond-wire model. doc/design.rst holds the design study and the figures at the corners.
+
+The benches are `xschem/tb/sparams.sch`, `compression.sch`, `devices.sch` and `twotone.sch`. The two-tone testbench is converted once for each spacing, `build/benches/twotone_ci.spice` at 1 GHz and `twotone_full.spice` at 100 MHz. A plain `signoff run signoff/driver.toml` runs the 100 MHz deck, and CI passes `-D spacing=ci`. `make twotone-full` runs the 100 MHz bench on the schematic at each corner, and `make study` runs the design sweeps of doc/design.rst (neither is part of CI). No layout exists yet, so signoff holds the driver's rows on the schematic and reports them as open.
+
+## 5 Repository
 
 The repository is laid out as follows.
 
 | Path          | Contents                                                        |
 |---------------|-----------------------------------------------------------------|
-| murpacells/   | the library: kit paths, layout generators, bench converter, passive models, extraction, layout checks, the ring figure and RF figures from waveforms (rf.spectrum) |
+| murpacells/   | the library: kit paths, layout generators, bench converter, passive models, extraction, layout checks, the ring figure, RF figures from waveforms (rf.spectrum), the driver's schematic netlister and its design sweeps (study) |
 | xschem/       | symbols and testbenches (tb/)                                    |
 | cace/         | CACE datasheets                                                  |
 | signoff/      | signoff configurations, the locked limits and the pending list  |
 | tests/        | pytest tests, with cases/ for the inputs the project writes and faults/ for the planted faults |
-| doc/          | cell datasheets and the design review table                      |
+| doc/          | cell datasheets, the driver's design study and the design review table |
 
 Built files go to `build/` and are never committed.
