@@ -227,15 +227,31 @@ the small shift says nothing yet about the regulator. Q1's VCE exceeds the
 3.8 V of the stretch row vce_peak, at both corners. The whole driver run took 34 CPU
 minutes (5 minutes 13 seconds on eight cores).
 
+The 100 MHz two-tone run (``make twotone-full``, 0.5 dB steps over 11 dB,
+27 ns dwell and 20 ns window, runs of 2026-12-20, about 6 minutes each on one
+thread) gives the figures below, beside the 1 GHz ones of the table above.
+
+========  =====================  =====================  =====================
+Corner    p2t at 100 MHz         p2t at 1 GHz           pae_2t at 100 MHz
+========  =====================  =====================  =====================
+tt        14.43 dBm              14.11 dBm              14.6 %
+slow      13.32 dBm              13.23 dBm              13.3 %
+fast      14.59 dBm              14.12 dBm              13.4 %
+========  =====================  =====================  =====================
+
+At 100 MHz p2t is 0.1 to 0.5 dB higher than at 1 GHz, not lower as the
+thermal ripple of finding 11 of the design review would make it on its own.
+This run is on the schematic only.
+
 8 Open points
-------------
+-------------
 
 - The bias cell and the cascode regulator are stand-ins in the testbenches,
   so iq, iq_mc and the devices figures are not held yet. Q1 reaches 1.79 V
   of VCE at fast under the devices drive with an ideal cascode node, above
   the 1.4 V that its row will hold.
 - PAE misses both stretch rows (21.3 % peak at slow against 30 %).
-- The 100 MHz two-tone run has not been made.
+- The 100 MHz two-tone run has been made on the schematic only.
 - No layout exists, so no row is held on an extracted netlist.
 - The compression bench takes 38.5 s against a 30 s target.
 - The driver loses 2.3 to 2.8 dB of OP1dB against the core's load-pull, of
