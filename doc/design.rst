@@ -44,8 +44,10 @@ gnd      ground     0 V                    ground and substrate
 ----------
 
 The elements of the driver are listed below. Inductances are the model's
-low-frequency value from ``murpacells.passives`` and Q is the model's at
-28 GHz. Capacitances are the kit model's at 1 GHz.
+low-frequency value and Q is the model's at 28 GHz, both computed by
+``murpacells.passives``. The capacitances (AC at 1 GHz) and the resistances
+(.op) of single elements on the kit's typical models come from scratch
+ngspice decks that were not kept.
 
 ============================  ====================================  =====================
 Element                       Device                                Value
@@ -64,8 +66,8 @@ Rbb + Cbb, Rbv + Cbv          rppd 10 x (20 x 0.5 um), cap_cmim 4 x 4 units   1.
 
 Every inductor2 has s = 2.1 um and one turn. The cold ends of the resonators
 need a low impedance at 28 GHz. A damped_bypass shows its damping resistor
-there (11 to 42 ohm), which kept the core's input from resonating in a first
-deck, so iref and vcc each carry a second bypass of 15.1 pF in series with
+there (11 to 42 ohm, the damped_bypass bench of doc/bypass.rst), which kept
+the core's input from resonating in a first scratch deck, so iref and vcc each carry a second bypass of 15.1 pF in series with
 1.0 ohm beside the damped one.
 
 3 Load-pull of the core
@@ -94,7 +96,8 @@ The best OP1dB at slow lies between 40 and 48 ohm, and the output pi presents
 went to NaN, so that load gives no figure.
 
 The driver reaches 2.3 to 2.8 dB less OP1dB than the core alone. The output
-network loses 1.1 dB into 50 ohm at 28 GHz (the inductor2 model puts 5.5 times
+network loses 1.1 dB into 50 ohm at 28 GHz (an AC run of the output network
+alone, in a scratch deck that was not kept; the inductor2 model puts 5.5 times
 R_dc into R at 28 GHz). The rest is not explained yet, and the harmonic loads
 are the first suspect, because the load-pull terminates every harmonic in the
 resistor while the pi does not.
@@ -122,7 +125,8 @@ Cells    OP1dB at tt            OP1dB at slow          Gain at slow
 
 Six cells leave 1.2 dB of margin at slow. The planted fault array_shrunk
 drops segment c (six cells to four), which takes OP1dB at slow to 10.6 dBm,
-under the row. The core draws 43.5 mA at tt from vcc with the stand-in bias.
+under the row. The core draws 43.5 mA at tt from vcc with the stand-in bias
+(.op of the sparams bench circuit in a scratch deck that was not kept).
 
 5 S21 against the size of a shunt inductor
 ------------------------------------------
@@ -182,7 +186,8 @@ run takes 38.5 s, which misses the 30 s target by 8.5 s.
 
 The two-tone levels span 11 dB, not the 6 dB first planned, because the drive
 at which IMD3 reaches -25 dBc lies at -4.3 dBm at tt, -0.8 dBm at slow and
--9.2 dBm at fast (a first two-tone run over 12 dB at each corner).
+-9.2 dBm at fast (a first run of the CI two-tone deck with its span widened
+to 12 dB, at each corner, in a scratch copy that was not kept).
 
 7 Figures at the corners
 ------------------------
