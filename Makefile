@@ -112,7 +112,7 @@ CACE      := $(CACE_VENV)/bin/cace
 CACE_DUT  := build/cace/netlist/schematic/hbt_cell.spice
 
 BENCHES  := hbt_cell cmim_array rppd_array damped_bypass cell_array ground_shield inductor_s inductor_m inductor_l \
-            sparams compression devices twotone_ci twotone_full
+            sparams compression efficiency devices twotone_ci twotone_full
 
 benches: $(BENCHES:%=build/benches/%.spice)
 

@@ -25,9 +25,22 @@ CORNERS = {
     "fast": ("bcs", "ff", 3.675, -40),
 }
 
-# shunt inductors of the driver, the first of each kind is the one resized
-INDUCTORS = ("XLin1", "XLout1", "XLi", "XLo")
-FACTORS   = (0.5, 0.7, 1.4, 2.0)
+# Each resonator design is resized in all three segments at once. The
+# resonators take two more factors near 1 to show where the peak leaves f0.
+FACTORS    = (0.5, 0.7, 1.4, 2.0)
+RESONATORS = (0.5, 0.7, 0.85, 1.2, 1.4, 2.0)
+INDUCTORS  = {
+    "XLi":      (("XLi",),                       FACTORS),
+    "XLin1-3":  (("XLin1", "XLin2", "XLin3"),    RESONATORS),
+    "XLout1-3": (("XLout1", "XLout2", "XLout3"), RESONATORS),
+    "XLo":      (("XLo",),                       FACTORS),
+}
+
+# S21 sweep that finds the resonance
+SWEEP_START  = 10e9
+SWEEP_STOP   = 60e9
+SWEEP_POINTS = 501
+SWEEP_FILE   = "s21.data"
 
 
 class StudyError(Exception):
@@ -63,12 +76,67 @@ def bench_deck(bench, corner, driver, edit=None):
     return "\n".join([f"* {bench} study at {corner}", *header(corner), driver, *body[1:]]) + "\n"
 
 
-def finer_step(body):
-    """The deck with its maximum time step halved, on the same output grid."""
-    lines = [line.replace("let max_step        = step", "let max_step        = step/2") for line in body]
-    if lines == body:
-        raise StudyError("the deck has no 'let max_step = step' line to halve")
-    return lines
+MAX_STEP = "let max_step        = step/2"
+
+
+def max_step(divisor):
+    """An edit that sets the deck's maximum time step to the output grid over divisor."""
+    def edit(body):
+        if sum(line.strip() == MAX_STEP for line in body) != 1:
+            raise StudyError(f"the deck has no single '{MAX_STEP}' line to change")
+        return [(f"let max_step        = step/{divisor}" if line.strip() == MAX_STEP else line) for line in body]
+    return edit
+
+
+finer_step, coarser_step = max_step(4), max_step(1)
+
+
+def s21_sweep(body):
+    """The sparams deck that also writes |S21| over a linear sweep to SWEEP_FILE."""
+    ends = [index for index, line in enumerate(body) if line.strip().lower() == ".endc"]
+    if len(ends) != 1:
+        raise StudyError(f"the deck has {len(ends)} '.endc' lines, not one, to put the S21 sweep before")
+    starts = [index for index, line in enumerate(body) if line.strip().lower() == ".control"]
+    if len(starts) != 1 or starts[0] > ends[0]:
+        raise StudyError("the deck has no single '.control' line ahead of its '.endc'")
+
+    # The bench does not set num_threads, so the sweep pins ngspice to one thread here.
+    sweep = [f"sp lin {SWEEP_POINTS} {SWEEP_START:g} {SWEEP_STOP:g} 1",
+             "let s21_mag = mag(s_2_1)",
+             "set wr_singlescale",
+             "set wr_vecnames",
+             f"wrdata {SWEEP_FILE} s21_mag"]
+    return [*body[:starts[0] + 1], "set num_threads = 1", *body[starts[0] + 1:ends[0]], *sweep, *body[ends[0]:]]
+
+
+def resonance(path):
+    """Frequency of the largest |S21| in a wrdata file of frequency and s21_mag."""
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"{path} is missing: the S21 sweep wrote nothing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != ["frequency", "s21_mag"]:
+        raise StudyError(f"{path} does not start with the columns 'frequency s21_mag'")
+
+    points = []
+    for number, fields in enumerate(lines[1:], start=2):
+        try:
+            frequency, magnitude = (float(field) for field in fields)
+        except ValueError:
+            raise StudyError(f"{path}, line {number}: '{' '.join(fields)}' is not a frequency and a magnitude") from None
+        if not (math.isfinite(frequency) and math.isfinite(magnitude)):
+            raise StudyError(f"{path}, line {number}: not a finite number")
+        points.append((frequency, magnitude))
+    if len(points) < 3:
+        raise StudyError(f"{path} holds {len(points)} points, too few to find a peak")
+    if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
+        raise StudyError(f"{path}: the frequencies do not rise")
+
+    peak = max(range(len(points)), key=lambda index: points[index][1])
+    if peak in (0, len(points) - 1):
+        raise StudyError(f"the largest S21 lies at the end of the sweep ({points[peak][0] / 1e9:g} GHz), "
+                         "so the resonance may lie outside it")
+    return points[peak][0]
 
 
 # --------------------------------------------------------------------------
@@ -112,6 +180,16 @@ def resize_inductor(netlist, name, factor):
     nr_r = int(parameter(line, "nr_r"))
     d_new = diameter_for(factor, w, s, d, nr_r)
     return netlist.replace(line, re.sub(r"\bd=\S+", f"d={d_new:.4e}", line)), d_new
+
+
+def resize_inductors(netlist, names, factor):
+    """Every named inductor resized by the factor, all of one design, with their new diameter."""
+    designs = {tuple(parameter(instance_line(netlist, name), key) for key in ("w", "s", "d", "nr_r")) for name in names}
+    if len(designs) != 1:
+        raise StudyError(f"{', '.join(names)} are not all of one design")
+    for name in names:
+        netlist, d_new = resize_inductor(netlist, name, factor)
+    return netlist, d_new
 
 
 def drop_cells(netlist, names):
@@ -238,39 +316,63 @@ def loadpull(driver, folder, jobs, loads=(30, 40, 48, 55, 65)):
                  driver, corner, load, admittances[corner], folder / f"loadpull_{corner}_{load}"))
              for corner in corners for load in loads}
     results = parallel(jobs, tasks)
-    lines = ["load_ohm corner op1db_dbm psat_dbm gain_db pae_peak_pct"]
+    lines = ["load_ohm corner op1db_dbm gain_db pae_1db_pct"]
     for (corner, load), found in results.items():
-        lines.append(row(f"{load:g} {corner}", found, ("op1db_dbm", "psat_dbm", "gain_db", "pae_peak_pct")))
+        lines.append(row(f"{load:g} {corner}", found, ("op1db_dbm", "gain_db", "pae_1db_pct")))
     for corner, (y_in, y_out) in admittances.items():
         lines.append(f"# {corner}: core input {1 / y_in.real:.1f} ohm parallel {y_in.imag / (2 * math.pi * F0) * 1e15:.0f} fF, "
                      f"output {1 / y_out.real:.1f} ohm parallel {y_out.imag / (2 * math.pi * F0) * 1e15:.0f} fF")
     return lines
 
 
-def inductors(driver, folder, jobs):
-    tasks, sizes = {}, {}
-    for corner in ("tt", "slow"):
-        tasks[("none", 1.0, corner)] = (lambda corner=corner: figures_of("sparams", corner, driver,
-                                                                         folder / f"inductor_none_{corner}"))
-    refused = {}
-    for name in INDUCTORS:
-        for factor in FACTORS:
+def sparams_case(corner, driver, folder):
+    """The sparams figures with the resonance frequency, or the reason it is missing."""
+    # Remove the sweep of an earlier run in the same folder, so that a run that writes none fails.
+    (folder / SWEEP_FILE).unlink(missing_ok=True)
+    found = figures_of("sparams", corner, driver, folder, s21_sweep)
+    try:
+        found["f_peak_ghz"] = resonance(folder / SWEEP_FILE) / 1e9
+    except StudyError as error:
+        found["f_peak_error"] = str(error)
+    return found
+
+
+def inductors(driver, folder, jobs, corners=("tt", "slow", "fast")):
+    cases, sizes, refused = {("design", 1.0): driver}, {}, {}
+    for label, (names, factors) in INDUCTORS.items():
+        for factor in factors:
             try:
-                resized, sizes[(name, factor)] = resize_inductor(driver, name, factor)
+                cases[(label, factor)], sizes[(label, factor)] = resize_inductors(driver, names, factor)
             except StudyError as error:
-                refused[(name, factor, "-")] = {"error": str(error)}
-                continue
-            for corner in ("tt", "slow"):
-                tasks[(name, factor, corner)] = (lambda corner=corner, resized=resized, key=f"{name}_{factor:g}_{corner}":
-                                                 figures_of("sparams", corner, resized, folder / f"inductor_{key}"))
+                refused[(label, factor, "-")] = {"error": str(error)}
+
+    tasks = {(label, factor, corner): (lambda corner=corner, netlist=netlist, key=f"{label}_{factor:g}_{corner}":
+                                       sparams_case(corner, netlist, folder / f"inductor_{key}"))
+             for (label, factor), netlist in cases.items() for corner in corners}
     results = parallel(jobs, tasks)
     results.update(refused)
-    lines = ["inductor factor d_um corner s21_db s11_db s22_db mu_min"]
-    for (name, factor, corner), found in results.items():
-        size = sizes.get((name, factor))
-        label = f"{name} {factor:g} {size * 1e6:.1f}" if size else f"{name} {factor:g} -"
-        lines.append(row(f"{label} {corner}", found, ("s21_db", "s11_db", "s22_db", "mu_min")))
+
+    names = ("s21_db", "s11_db", "s22_db", "mu_min", "f_peak_ghz")
+    lines = [f"{'inductor':<10} {'factor':>6} {'d_um':>6} {'corner':<6} " + " ".join(f"{name:>10}" for name in names)]
+    for (label, factor, corner), found in sorted(results.items(), key=lambda item: case_order(item[0])):
+        size = sizes.get((label, factor))
+        diameter = f"{size * 1e6:.1f}" if size else "-"
+        head = f"{label:<10} {factor:>6g} {diameter:>6} {corner:<6}"
+        if "error" in found:
+            lines.append(f"{head} error: {found['error']}")
+            continue
+        line = head + " " + " ".join(f"{found[name].real:>10.3f}" if name in found else f"{'-':>10}" for name in names)
+        if "f_peak_error" in found:
+            line += f" error: {found['f_peak_error']}"
+        lines.append(line)
     return lines
+
+
+def case_order(key):
+    label, factor, corner = key
+    cases = ["design", *INDUCTORS]
+    corners = [*CORNERS, "-"]
+    return cases.index(label), factor, corners.index(corner)
 
 
 def cells(driver, folder, jobs):
@@ -279,9 +381,9 @@ def cells(driver, folder, jobs):
                                figures_of("compression", corner, netlist, folder / f"cells_{key}"))
              for count, names in counts.items() for corner in ("tt", "slow")}
     results = parallel(jobs, tasks)
-    lines = ["cells corner op1db_dbm gain_db psat_dbm pae_peak_pct"]
+    lines = ["cells corner op1db_dbm gain_db pae_1db_pct"]
     for (count, corner), found in results.items():
-        lines.append(row(f"{count} {corner}", found, ("op1db_dbm", "gain_db", "psat_dbm", "pae_peak_pct")))
+        lines.append(row(f"{count} {corner}", found, ("op1db_dbm", "gain_db", "pae_1db_pct")))
     return lines
 
 
@@ -293,32 +395,28 @@ def one_db_steps(body):
     return lines
 
 
-def both(*edits):
-    def edit(body):
-        for one in edits:
-            body = one(body)
-        return body
-    return edit
-
-
 def timing(driver, folder, jobs):
     runs = {
-        ("compression", "2dB", "1.79ps", "tt"):   None,
-        ("compression", "2dB", "0.89ps", "tt"):   finer_step,
-        ("compression", "1dB", "1.79ps", "tt"):   one_db_steps,
-        ("compression", "1dB", "0.89ps", "tt"):   both(one_db_steps, finer_step),
-        ("compression", "2dB", "1.79ps", "slow"): None,
-        ("compression", "1dB", "1.79ps", "slow"): one_db_steps,
-        ("twotone_ci", "1dB", "1.79ps", "tt"):    None,
-        ("twotone_ci", "1dB", "0.89ps", "tt"):    finer_step,
+        ("compression", "2dB", "0.89ps", "tt"):   None,
+        ("compression", "2dB", "1.79ps", "tt"):   coarser_step,
+        ("compression", "2dB", "0.45ps", "tt"):   finer_step,
+        ("compression", "1dB", "0.89ps", "tt"):   one_db_steps,
+        ("compression", "2dB", "0.89ps", "slow"): None,
+        ("compression", "1dB", "0.89ps", "slow"): one_db_steps,
+        ("efficiency", "2dB", "0.89ps", "tt"):    None,
+        ("efficiency", "2dB", "1.79ps", "tt"):    coarser_step,
+        ("efficiency", "2dB", "0.45ps", "tt"):    finer_step,
+        ("twotone_ci", "1dB", "0.89ps", "tt"):    None,
+        ("twotone_ci", "1dB", "1.79ps", "tt"):    coarser_step,
+        ("twotone_ci", "1dB", "0.45ps", "tt"):    finer_step,
     }
     tasks = {key: (lambda key=key, edit=edit: figures_of(key[0], key[3], driver, folder / "_".join(key), edit))
              for key, edit in runs.items()}
     results = parallel(jobs, tasks)
-    lines = ["bench steps grid corner seconds op1db_dbm gain_db p2t_out_dbm pae_peak_pct pae_2t_pct"]
+    names = ("seconds", "op1db_dbm", "gain_db", "pae_1db_pct", "pae_peak_pct", "psat_dbm", "p2t_out_dbm", "pae_2t_pct")
+    lines = ["bench steps grid corner " + " ".join(names)]
     for key, found in results.items():
-        lines.append(row(" ".join(key), found, ("seconds", "op1db_dbm", "gain_db", "p2t_out_dbm",
-                                                 "pae_peak_pct", "pae_2t_pct")))
+        lines.append(row(" ".join(key), found, names))
     return lines
 
 

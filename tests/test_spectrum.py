@@ -215,13 +215,10 @@ def test_limiter_op1db(tmp_path, capsys):
     assert code == 0, err
     found = figures(out)
 
-    op1db, _ = limiter_op1db(pins[0])
-    powers = [limiter_pout(pin) for pin in pins]
+    op1db, pin_1db = limiter_op1db(pins[0])
     assert abs(found["op1db_dbm"] - op1db) < 0.05
-    assert abs(found["gain_db"] - (powers[0] - pins[0])) < 1e-4
-    assert abs(found["psat_dbm"] - max(powers)) < 1e-4
-    best = max(pae(power, pin, limiter_current(pin)) for power, pin in zip(powers, pins))
-    assert abs(found["pae_peak_pct"] - best) < 1e-3
+    assert abs(found["gain_db"] - (limiter_pout(pins[0]) - pins[0])) < 1e-4
+    assert abs(found["pae_1db_pct"] - pae(op1db, pin_1db, limiter_current(pin_1db))) < 0.1
 
 
 @pytest.mark.parametrize("offset", [0.0, 0.25, 0.5, 0.75])
@@ -280,9 +277,85 @@ def test_hand_computed_case(capsys):
     found = figures(out)
     assert found["op1db_dbm"] == pytest.approx(12.5 + 0.3 * 0.5 / 0.7, abs=1e-4)
     assert found["gain_db"] == pytest.approx(15.0, abs=1e-4)
-    assert found["psat_dbm"] == pytest.approx(13.0, abs=1e-4)
-    assert found["pae_peak_pct"] == pytest.approx(100 * (10 ** 1.3 - 1) / 140, abs=1e-3)
+    below, above = (100 * (10 ** (pout / 10) - 10 ** (pin / 10)) / 140 for pout, pin in ((12.5, -2), (12.8, -1)))
+    assert found["pae_1db_pct"] == pytest.approx(below + 0.5 / 0.7 * (above - below), abs=1e-3)
     assert len([line for line in out.splitlines() if "=" not in line]) == 6
+
+
+# --------------------------------------------------------------------------
+# Efficiency past its peak
+# --------------------------------------------------------------------------
+
+def efficiency_pins(top):
+    """The compression levels, then 1 dB steps up to top dB above the input 1 dB point."""
+    pins = compression_pins(0.0)
+    return pins + [pins[-1] + step for step in range(1, top - 3)]
+
+
+@pytest.mark.parametrize("top, given", [(12, True), (11, False)])
+def test_limiter_pae_peak(tmp_path, capsys, top, given):
+    """The limiter's PAE is highest 11 dB above its input 1 dB point, so a sweep that ends there withholds it."""
+    pins = efficiency_pins(top)
+    waveforms, schedule = stepped(tmp_path, pins, 0.5e-9, 0.25e-9, limiter, limiter_current)
+    code, out, err = run(["efficiency", waveforms, "--schedule", schedule, *SUPPLIES], capsys)
+    found = figures(out)
+
+    values = [pae(limiter_pout(pin), pin, limiter_current(pin)) for pin in pins]
+    assert found["psat_dbm"] == pytest.approx(max(limiter_pout(pin) for pin in pins), abs=0.01)
+    if given:
+        assert code == 0, err
+        assert values.index(max(values)) == len(pins) - 2
+        assert found["pae_peak_pct"] == pytest.approx(max(values), abs=0.05)
+        assert found["pin_pae_peak_dbm"] == pytest.approx(pins[-2], abs=1e-4)
+    else:
+        assert code != 0 and "pae_peak_pct" not in found
+        assert "highest at the last level" in err
+
+
+def levels_of(values):
+    return [spectrum.CompressionLevel(pin, pin + 10, 10, 0.1, value, -300) for pin, value in enumerate(values)]
+
+
+@pytest.mark.parametrize("values, peak", [([1, 20, 25, 3], 2), ([1, 25, 20, 3], 1)])
+def test_pae_peak_picks_the_greater_in_either_order(values, peak):
+    figures, withheld = spectrum.efficiency_figures(levels_of(values))
+    assert withheld is None
+    assert figures["pae_peak_pct"] == 25 and figures["pin_pae_peak_dbm"] == peak
+    assert figures["psat_dbm"] == 13
+
+
+@pytest.mark.parametrize("values, edge", [([30, 20, 25, 3], "first"), ([1, 20, 25, 26], "last")])
+def test_pae_peak_at_an_end_is_withheld(values, edge):
+    figures, withheld = spectrum.efficiency_figures(levels_of(values))
+    assert figures == {"psat_dbm": 13}
+    assert f"highest at the {edge} level" in withheld
+
+
+def test_pae_counts_each_source_at_its_own_terminal(tmp_path):
+    """
+    The chip side of the supply feed sags by 0.2 V over the sweep while the source's
+    terminal stays at 3.5 V. PAE must take the terminal, and the sagging node would
+    read up to 6 % of PAE high.
+    """
+    pins = [-10.0, -3.0, -1.0, 1.0]
+    segment, lead, window = 420, 140, 0.5e-9
+    time = np.arange(len(pins) * segment + 1) * STEP
+    level = np.minimum(np.arange(len(time)) // segment, len(pins) - 1)
+    current = 0.04 + 0.01 * level
+    columns = {"v(rf_out)": limiter(time, np.asarray(pins)[level]),
+               "v(vcc)": VCC - 0.2 * level / (len(pins) - 1), "v(vcc_feed)": np.full_like(time, VCC),
+               "i(vcc)": -current}
+    waveforms = write_waveforms(tmp_path / "sag.dat", time, columns)
+    schedule = write_schedule(tmp_path / "sag.sched", [(pin, (index * segment + lead) * STEP, window)
+                                                       for index, pin in enumerate(pins)])
+    read = spectrum.read_waveforms(waveforms), spectrum.read_schedule(schedule)
+    terminal, node = ([level.pae_pct for level in spectrum.compression_levels(*read, "v(rf_out)", [(name, "i(vcc)", -1)])]
+                      for name in ("v(vcc_feed)", "v(vcc)"))
+
+    for index, pin in enumerate(pins):
+        expected = 100e-3 * (10 ** (limiter_pout(pin) / 10) - 10 ** (pin / 10)) / (VCC * (0.04 + 0.01 * index))
+        assert terminal[index] == pytest.approx(expected, rel=1e-3)
+    assert node[-1] / terminal[-1] == pytest.approx(3.5 / 3.3, rel=1e-3)
 
 
 # --------------------------------------------------------------------------

@@ -3,6 +3,7 @@
 # ==========================================================================
 
 import math
+from pathlib import Path
 
 import pytest
 
@@ -109,13 +110,172 @@ def test_unknown_corner_fails():
         study.header("nokit")
 
 
-def test_finer_step_halves_the_step_only():
-    body = ["* title", "let step            = 1/(20*f0)", "let max_step        = step", "tran ..."]
-    assert study.finer_step(body) == ["* title", "let step            = 1/(20*f0)", "let max_step        = step/2", "tran ..."]
-    with pytest.raises(study.StudyError):
-        study.finer_step(body[:2])
+@pytest.mark.parametrize("edit, line", [(study.finer_step, "let max_step        = step/4"),
+                                        (study.coarser_step, "let max_step        = step/1")])
+def test_step_edit_changes_the_step_only(edit, line):
+    body = ["* title", "let step            = 1/(20*f0)", "let max_step        = step/2", "tran ..."]
+    assert edit(body) == ["* title", "let step            = 1/(20*f0)", line, "tran ..."]
+
+
+@pytest.mark.parametrize("body", [["* title", "let max_step        = step"],
+                                  ["let max_step        = step/2", "let max_step        = step/2"]])
+def test_step_edit_without_one_step_line_fails(body):
+    with pytest.raises(study.StudyError, match="no single"):
+        study.finer_step(body)
 
 
 def test_inductive_core_cannot_be_resonated():
     with pytest.raises(study.StudyError, match="capacitive"):
         study.loadpull_deck(NETLIST, "tt", 48, complex(1 / 300, -0.01), complex(1 / 250, 0.02))
+
+
+# --------------------------------------------------------------------------
+# Resonator designs resized together
+# --------------------------------------------------------------------------
+
+THREE = NETLIST.replace("XLout1 core_out vcc gnd inductor2 w=10e-6 s=2.1e-6 d=124.3e-6 nr_r=1 m=1\n",
+                        "".join(f"XLout{index} core_out vcc gnd inductor2 w=10e-6 s=2.1e-6 d=124.3e-6 nr_r=1 m=1\n"
+                                for index in (1, 2, 3)))
+OUTPUTS = ("XLout1", "XLout2", "XLout3")
+
+
+def test_every_instance_of_a_design_is_resized():
+    resized, d = study.resize_inductors(THREE, OUTPUTS, 0.5)
+    _, alone = study.resize_inductor(THREE, "XLout1", 0.5)
+    assert d == alone
+    for name in OUTPUTS:
+        assert f"d={d:.4e}" in study.instance_line(resized, name)
+    assert study.instance_line(resized, "XLin1") == study.instance_line(THREE, "XLin1")
+
+
+@pytest.mark.parametrize("changed", ["XLout2 core_out vcc gnd inductor2 w=10e-6 s=2.1e-6 d=124.4e-6",
+                                     "XLout3 core_out vcc gnd inductor2 w=10e-6 s=2.2e-6 d=124.3e-6"])
+def test_instances_of_two_designs_fail(changed):
+    netlist = THREE.replace(changed.split()[0] + " core_out vcc gnd inductor2 w=10e-6 s=2.1e-6 d=124.3e-6", changed)
+    assert netlist != THREE
+    with pytest.raises(study.StudyError, match="one design"):
+        study.resize_inductors(netlist, OUTPUTS, 0.5)
+
+
+@pytest.mark.parametrize("names", [(), ("XLout1", "XLout2", "XLout4")])
+def test_missing_or_no_instances_fail(names):
+    with pytest.raises(study.StudyError):
+        study.resize_inductors(THREE, names, 0.5)
+
+
+# --------------------------------------------------------------------------
+# S21 sweep and resonance
+# --------------------------------------------------------------------------
+
+CASES = Path(__file__).parent / "cases" / "study"
+BODY  = ["* sparams testbench", "Vp1 rf_in 0 dc 0 ac 1 portnum 1 z0 50", ".control", "sp lin 1 28e9 28e9 1",
+         "print s21_db", ".endc", ".end"]
+
+
+def test_s21_sweep_adds_the_sweep_at_the_end_of_the_control_block():
+    edited = study.s21_sweep(BODY)
+    assert edited[:3] == BODY[:3]
+    assert edited[3] == "set num_threads = 1"
+    assert edited[4:6] == BODY[3:5]
+    assert edited[-2:] == BODY[-2:]
+    assert "sp lin 501 1e+10 6e+10 1" in edited
+    assert f"wrdata {study.SWEEP_FILE} s21_mag" == edited[-3]
+
+
+@pytest.mark.parametrize("body", [[line for line in BODY if line != ".endc"],
+                                  [line for line in BODY if line != ".control"],
+                                  BODY[:-1] + [".control", ".endc", ".end"],
+                                  ["* sparams testbench", ".endc", ".control", ".end"]])
+def test_s21_sweep_without_one_control_block_fails(body):
+    with pytest.raises(study.StudyError):
+        study.s21_sweep(body)
+
+
+def sweep_file(folder, magnitudes, start=10e9, step=0.1e9, header=" frequency       s21_mag        "):
+    path = folder / "s21.data"
+    rows = [f" {start + index * step:.8e}  {value:.8e} " for index, value in enumerate(magnitudes)]
+    path.write_text("\n".join([header, *rows]) + "\n")
+    return path
+
+
+def test_resonance_of_an_ngspice_sweep():
+    assert study.resonance(CASES / "design_tt.txt") == pytest.approx(27.4e9)
+
+
+@pytest.mark.parametrize("magnitudes, peak", [([1, 2, 5, 2, 4, 3, 1], 2), ([1, 3, 4, 2, 5, 2, 1], 4)])
+def test_resonance_takes_the_larger_of_two_peaks(tmp_path, magnitudes, peak):
+    assert study.resonance(sweep_file(tmp_path, magnitudes)) == pytest.approx(10e9 + peak * 0.1e9)
+
+
+@pytest.mark.parametrize("magnitudes, peak", [([1, 5, 4, 3, 2], 1), ([2, 3, 4, 5, 1], 3), ([1, 2, 1], 1)])
+def test_resonance_next_to_an_end_is_found(tmp_path, magnitudes, peak):
+    assert study.resonance(sweep_file(tmp_path, magnitudes)) == pytest.approx(10e9 + peak * 0.1e9)
+
+
+@pytest.mark.parametrize("magnitudes", [[5, 4, 3, 2, 1], [1, 2, 3, 4, 5]])
+def test_resonance_at_an_end_of_the_sweep_fails(tmp_path, magnitudes):
+    with pytest.raises(study.StudyError, match="end of the sweep"):
+        study.resonance(sweep_file(tmp_path, magnitudes))
+
+
+def test_missing_sweep_fails(tmp_path):
+    with pytest.raises(study.StudyError, match="missing"):
+        study.resonance(tmp_path / "s21.data")
+
+
+@pytest.mark.parametrize("text", ["",
+                                  "\n\n",
+                                  " frequency       s21_mag\n",
+                                  "1.0e10 0.1\n1.1e10 0.5\n1.2e10 0.2\n",
+                                  " frequency  s21_db\n1.0e10 0.1\n1.1e10 0.5\n1.2e10 0.2\n",
+                                  " frequency  s21_mag\n1.0e10 0.1\n1.1e10 0.5\n1.2e10\n",
+                                  " frequency  s21_mag\n1.0e10 0.1\n1.1e10 0.5 0.0\n1.2e10 0.2\n",
+                                  " frequency  s21_mag\n1.0e10 0.1\n1.1e10 half\n1.2e10 0.2\n",
+                                  " frequency  s21_mag\n1.0e10 0.1\n1.1e10 nan\n1.2e10 0.2\n",
+                                  " frequency  s21_mag\n1.0e10 0.1\n1.1e10 0.5\n",
+                                  " frequency  s21_mag\n1.0e10 0.1\n1.2e10 0.5\n1.1e10 0.2\n",
+                                  " frequency  s21_mag\n1.0e10 0.1\n1.0e10 0.5\n1.1e10 0.2\n"])
+def test_empty_or_garbled_sweep_fails(tmp_path, text):
+    path = tmp_path / "s21.data"
+    path.write_text(text)
+    with pytest.raises(study.StudyError):
+        study.resonance(path)
+
+
+# --------------------------------------------------------------------------
+# Inductor sweep table
+# --------------------------------------------------------------------------
+
+def fake_run(magnitudes):
+    def run(bench, corner, driver, folder, edit=None):
+        assert bench == "sparams" and edit is study.s21_sweep
+        folder.mkdir(parents=True, exist_ok=True)
+        if magnitudes:
+            sweep_file(folder, magnitudes)
+        return {"s21_db": 15.0, "s11_db": -20.0, "s22_db": -8.0, "mu_min": 1.02}
+    return run
+
+
+def test_case_reads_its_resonance(tmp_path, monkeypatch):
+    monkeypatch.setattr(study, "figures_of", fake_run([1, 2, 5, 2, 1]))
+    assert study.sparams_case("tt", THREE, tmp_path)["f_peak_ghz"] == pytest.approx(10.2)
+
+
+def test_case_does_not_read_an_earlier_sweep(tmp_path, monkeypatch):
+    sweep_file(tmp_path, [1, 2, 5, 2, 1])
+    monkeypatch.setattr(study, "figures_of", fake_run(None))
+    found = study.sparams_case("tt", THREE, tmp_path)
+    assert "f_peak_ghz" not in found and "missing" in found["f_peak_error"]
+
+
+@pytest.mark.parametrize("magnitudes, failed", [([1, 2, 5, 2, 1], False), ([5, 4, 3, 2, 1], True)])
+def test_table_marks_a_missing_resonance_as_an_error(tmp_path, monkeypatch, magnitudes, failed):
+    monkeypatch.setattr(study, "figures_of", fake_run(magnitudes))
+    monkeypatch.setattr(study, "INDUCTORS", {"XLout1-3": (OUTPUTS, (0.5, 2.0))})
+    lines = study.inductors(THREE, tmp_path, 1, corners=("tt", "slow"))
+    assert [line.split()[:4] for line in lines[1:]] == [
+        ["design", "1", "-", "tt"], ["design", "1", "-", "slow"],
+        ["XLout1-3", "0.5", "69.3", "tt"], ["XLout1-3", "0.5", "69.3", "slow"],
+        ["XLout1-3", "2", "221.8", "tt"], ["XLout1-3", "2", "221.8", "slow"]]
+    assert all((" error: " in line) == failed for line in lines[1:])
+    assert all(line.split()[4] == "15.000" for line in lines[1:])

@@ -9,10 +9,13 @@ V {}
 S {}
 E {}
 T {An ideal source at the board node would short the decoupling capacitor,
-so the source reaches it through 1uH damped by 10 ohm.} -40 -300 0 0 0.3 0.3 {}
+so the source reaches it through the feed inductor damped by 10 ohm.
+The default 1uH shows the decoupling down to 16 MHz for the small-signal benches.
+Stepped-drive benches pass feed=1n, which settles within 2 ns (2 Rfeed Cdec)
+so that every drive level is measured at a settled supply.} -40 -300 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -40 -160 0 1 {name=p1 lab=supply}
 C {devices/iopin.sym} 640 -160 0 0 {name=p2 lab=chip}
-C {devices/ind.sym} 80 -80 0 0 {name=Lfeed m=1 value=1u}
+C {devices/ind.sym} 80 -80 0 0 {name=Lfeed m=1 value=\{feed\}}
 N 80 -110 80 -130 {lab=supply}
 C {devices/lab_pin.sym} 80 -130 1 0 {name=l1 sig_type=std_logic lab=supply}
 N 80 -50 80 -30 {lab=board}

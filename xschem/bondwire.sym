@@ -5,8 +5,8 @@ v {xschem version=3.4.7 file_version=1.2
 }
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"
+format="@name @pinlist @symname feed=@feed"
+template="name=x1 feed=1u"
 }
 V {}
 S {}
@@ -23,3 +23,4 @@ T {supply} -35 -6 0 0 0.2 0.2 {}
 T {chip} 35 -6 0 1 0.2 0.2 {}
 T {@name} -40 -36 0 0 0.2 0.2 {}
 T {1nH bond wire, 100pF off chip} -40 24 0 0 0.15 0.15 {}
+T {feed=@feed} -40 36 0 0 0.15 0.15 {}

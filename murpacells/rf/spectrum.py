@@ -290,11 +290,31 @@ def compression_figures(levels):
                             f"({levels[1].pin_dbm:g} dBm in), so the 1 dB point lies below the stepped range")
     below, above = levels[index - 1], levels[index]
     return {
-        "op1db_dbm":    between(below.pout_dbm, above.pout_dbm, fraction),
-        "gain_db":      reference,
-        "psat_dbm":     max(level.pout_dbm for level in levels),
-        "pae_peak_pct": max(level.pae_pct for level in levels),
+        "op1db_dbm":   between(below.pout_dbm, above.pout_dbm, fraction),
+        "gain_db":     reference,
+        "pae_1db_pct": between(below.pae_pct, above.pae_pct, fraction),
     }
+
+
+# --------------------------------------------------------------------------
+# Efficiency past its peak
+# --------------------------------------------------------------------------
+
+def efficiency_figures(levels):
+    """Peak PAE with its drive, and the largest output power. The peak is None where the
+    highest PAE sits at the first or last level, since the sweep may then miss the maximum."""
+    peak = max(range(len(levels)), key=lambda number: levels[number].pae_pct)
+    figures = {
+        "pae_peak_pct":     levels[peak].pae_pct,
+        "pin_pae_peak_dbm": levels[peak].pin_dbm,
+        "psat_dbm":         max(level.pout_dbm for level in levels),
+    }
+    if peak in (0, len(levels) - 1):
+        edge = "first" if peak == 0 else "last"
+        return {"psat_dbm": figures["psat_dbm"]}, (
+            f"PAE is highest at the {edge} level ({levels[peak].pae_pct:.2f} % at {levels[peak].pin_dbm:g} dBm in), "
+            "so the sweep may miss its maximum and pae_peak_pct is withheld")
+    return figures, None
 
 
 # --------------------------------------------------------------------------
@@ -395,8 +415,14 @@ supplies:
                  source that delivers power has I < 0 and delivers -V*I
   --drawn V I    I is the current that the circuit draws from the node, so
                  the source delivers +V*I
+  V must be the source's own terminal (v(vcc_feed) in the driver benches),
+  never a node behind the supply feed, whose sag would read as saved power.
   PAE = (Pout - Pin) / Pdc, where Pdc is the sum over the supplies of the
   mean of their power over the window.
+
+efficiency:
+  pae_peak_pct is the highest PAE of the levels. It is withheld, with exit
+  code 1, where that level is the first or the last of the sweep.
 
 example:
   python3 -m murpacells.rf.spectrum compression compression.dat \\
@@ -409,7 +435,8 @@ def parse_arguments(argv):
                                      formatter_class=argparse.RawDescriptionHelpFormatter,
                                      description="Recompute the compression and two-tone figures from ngspice waveforms.")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name, text in (("compression", "op1db_dbm, gain_db, psat_dbm and pae_peak_pct"),
+    for name, text in (("compression", "op1db_dbm, gain_db and pae_1db_pct"),
+                       ("efficiency", "pae_peak_pct, pin_pae_peak_dbm and psat_dbm"),
                        ("twotone", "p2t_out_dbm, pin_2t_dbm and pae_2t_pct")):
         command = commands.add_parser(name, help=text, description=f"Print {text}.", epilog=HELP,
                                       formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -441,6 +468,7 @@ def main(argv=None):
     supplies = [(voltage, current, -1) for voltage, current in arguments.supply]
     supplies += [(voltage, current, +1) for voltage, current in arguments.drawn]
 
+    withheld = None
     try:
         if not supplies:
             raise SpectrumError("no supply: give --supply or --drawn at least once, as PAE needs the DC power")
@@ -450,9 +478,12 @@ def main(argv=None):
         waveforms = read_waveforms(arguments.waveforms)
         for name in [arguments.output] + [name for supply in supplies for name in supply[:2]]:
             waveforms.column(name)
-        if arguments.command == "compression":
+        if arguments.command in ("compression", "efficiency"):
             levels = compression_levels(waveforms, schedule, arguments.output, supplies, arguments.f0, arguments.load)
-            figures = compression_figures(levels)
+            if arguments.command == "compression":
+                figures = compression_figures(levels)
+            else:
+                figures, withheld = efficiency_figures(levels)
         else:
             if not 0 < arguments.spacing < arguments.f0:
                 raise SpectrumError("--spacing must be positive and below f0")
@@ -467,6 +498,9 @@ def main(argv=None):
         print_table(levels)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
+    if withheld:
+        print(f"spectrum: {withheld}", file=sys.stderr)
+        return 1
     return 0
 
 

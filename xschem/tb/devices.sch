@@ -9,13 +9,14 @@ V {}
 S {}
 E {}
 T {The compression drive, carried to 5 dB past the nominal 1 dB point. Figures from inner nets live here only.} -40 -520 0 0 0.3 0.3 {}
-T {Supplies reach the chip through the bond-wire model. The bias stand-in and the ideal cascode source give way to the bias cell.} -40 -420 0 0 0.3 0.3 {}
+T {Supplies reach the chip through the bond-wire model, fed through 1nH so that each level sees a settled supply.
+The bias stand-in and the ideal cascode source give way to the bias cell.} -40 -420 0 0 0.3 0.3 {}
 C {devices/vsource.sym} 0 -200 0 0 {name=Vcc value=CACE\{vdd\} savecurrent=false}
 N 0 -230 0 -250 {lab=vcc_feed}
 C {devices/lab_pin.sym} 0 -250 1 0 {name=p1 sig_type=std_logic lab=vcc_feed}
 N 0 -170 0 -150 {lab=GND}
 C {devices/gnd.sym} 0 -150 0 0 {name=l1 lab=GND}
-C {bondwire.sym} 200 -280 0 0 {name=xw_vcc}
+C {bondwire.sym} 200 -280 0 0 {name=xw_vcc feed=1n}
 N 140 -280 120 -280 {lab=vcc_feed}
 C {devices/lab_pin.sym} 120 -280 0 0 {name=p2 sig_type=std_logic lab=vcc_feed}
 N 260 -280 280 -280 {lab=vcc}
@@ -25,7 +26,7 @@ N 0 -30 0 -50 {lab=vcas_feed}
 C {devices/lab_pin.sym} 0 -50 1 0 {name=p4 sig_type=std_logic lab=vcas_feed}
 N 0 30 0 50 {lab=GND}
 C {devices/gnd.sym} 0 50 0 0 {name=l2 lab=GND}
-C {bondwire.sym} 200 -80 0 0 {name=xw_vcas}
+C {bondwire.sym} 200 -80 0 0 {name=xw_vcas feed=1n}
 N 140 -80 120 -80 {lab=vcas_feed}
 C {devices/lab_pin.sym} 120 -80 0 0 {name=p5 sig_type=std_logic lab=vcas_feed}
 N 260 -80 280 -80 {lab=vcas}
@@ -35,7 +36,7 @@ N 60 160 80 160 {lab=bias}
 C {devices/lab_pin.sym} 80 160 2 0 {name=p7 sig_type=std_logic lab=bias}
 N 0 200 0 220 {lab=GND}
 C {devices/gnd.sym} 0 220 0 0 {name=l3 lab=GND}
-C {bondwire.sym} 200 120 0 0 {name=xw_bias}
+C {bondwire.sym} 200 120 0 0 {name=xw_bias feed=1n}
 N 140 120 120 120 {lab=bias}
 C {devices/lab_pin.sym} 120 120 0 0 {name=p8 sig_type=std_logic lab=bias}
 N 260 120 280 120 {lab=iref}
@@ -89,10 +90,11 @@ let pin_1db_dbm     = -1.5
 * ngspice starts two threads whatever OMP_NUM_THREADS says, so one is set here.
 set num_threads = 1
 
-* time grid, 20 points per period of f0
+* Output grid of 20 points per period of f0. ngspice steps at most half of it, because
+* a run at the full grid read OP1dB 0.054 dB and p2t 0.094 dB higher.
 let f0              = 28e9
 let step            = 1/(20*f0)
-let max_step        = step
+let max_step        = step/2
 let ramp_steps      = 40
 let levels          = 13
 
@@ -137,30 +139,46 @@ set wr_singlescale
 unset wr_vecnames
 wrdata CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.sched window_start_s window_length_s
 
-save v(rf_out) v(vcc) i(vcc) v(bias) i(v.xbias.vsense) v(vcas_feed) i(vcas) v(xdut.x1.c1) v(xdut.x2.c1) v(xdut.x3.c1) v(xdut.x4.c1) v(xdut.x5.c1) v(xdut.x6.c1) v(xdut.core_out) v(vcas)
+save v(rf_out) v(vcc) v(vcc_feed) i(vcc) v(bias) i(v.xbias.vsense) v(vcas_feed) i(vcas) v(xdut.x1.c1) v(xdut.x2.c1) v(xdut.x3.c1) v(xdut.x4.c1) v(xdut.x5.c1) v(xdut.x6.c1) v(xdut.core_out) v(vcas)
 
 * The grid step is written out because $& prints six digits, and linearize takes it from tran.
 let stop_s = levels*segment_steps*step
 tran 1.7857142857142857e-12 $&stop_s 0 $&max_step
 
 * VCE of every HBT over the whole run, Q1 from c1 to ground, Q2 from the core output to c1
+let vce_q1_x1_v = vecmax(v(xdut.x1.c1))
+let vce_q1_x2_v = vecmax(v(xdut.x2.c1))
+let vce_q1_x3_v = vecmax(v(xdut.x3.c1))
+let vce_q1_x4_v = vecmax(v(xdut.x4.c1))
+let vce_q1_x5_v = vecmax(v(xdut.x5.c1))
+let vce_q1_x6_v = vecmax(v(xdut.x6.c1))
+let vce_q2_x1_v = vecmax(v(xdut.core_out) - v(xdut.x1.c1))
+let vce_q2_x2_v = vecmax(v(xdut.core_out) - v(xdut.x2.c1))
+let vce_q2_x3_v = vecmax(v(xdut.core_out) - v(xdut.x3.c1))
+let vce_q2_x4_v = vecmax(v(xdut.core_out) - v(xdut.x4.c1))
+let vce_q2_x5_v = vecmax(v(xdut.core_out) - v(xdut.x5.c1))
+let vce_q2_x6_v = vecmax(v(xdut.core_out) - v(xdut.x6.c1))
+print vce_q1_x1_v vce_q1_x2_v vce_q1_x3_v vce_q1_x4_v vce_q1_x5_v vce_q1_x6_v
+print vce_q2_x1_v vce_q2_x2_v vce_q2_x3_v vce_q2_x4_v vce_q2_x5_v vce_q2_x6_v
+
+* highest of each kind, and of all twelve
 let q1_peaks = vector(6)
 let q2_peaks = vector(6)
-let q1_peaks[0] = vecmax(v(xdut.x1.c1))
-let q1_peaks[1] = vecmax(v(xdut.x2.c1))
-let q1_peaks[2] = vecmax(v(xdut.x3.c1))
-let q1_peaks[3] = vecmax(v(xdut.x4.c1))
-let q1_peaks[4] = vecmax(v(xdut.x5.c1))
-let q1_peaks[5] = vecmax(v(xdut.x6.c1))
-let q2_peaks[0] = vecmax(v(xdut.core_out) - v(xdut.x1.c1))
-let q2_peaks[1] = vecmax(v(xdut.core_out) - v(xdut.x2.c1))
-let q2_peaks[2] = vecmax(v(xdut.core_out) - v(xdut.x3.c1))
-let q2_peaks[3] = vecmax(v(xdut.core_out) - v(xdut.x4.c1))
-let q2_peaks[4] = vecmax(v(xdut.core_out) - v(xdut.x5.c1))
-let q2_peaks[5] = vecmax(v(xdut.core_out) - v(xdut.x6.c1))
+let q1_peaks[0] = vce_q1_x1_v
+let q1_peaks[1] = vce_q1_x2_v
+let q1_peaks[2] = vce_q1_x3_v
+let q1_peaks[3] = vce_q1_x4_v
+let q1_peaks[4] = vce_q1_x5_v
+let q1_peaks[5] = vce_q1_x6_v
+let q2_peaks[0] = vce_q2_x1_v
+let q2_peaks[1] = vce_q2_x2_v
+let q2_peaks[2] = vce_q2_x3_v
+let q2_peaks[3] = vce_q2_x4_v
+let q2_peaks[4] = vce_q2_x5_v
+let q2_peaks[5] = vce_q2_x6_v
 let q1_vce_peak_v = vecmax(q1_peaks)
 let q2_vce_peak_v = vecmax(q2_peaks)
-let vce_peak_v = vecmax(q1_peaks)
+let vce_peak_v = q1_vce_peak_v
 if q2_vce_peak_v gt q1_vce_peak_v
   let vce_peak_v = q2_vce_peak_v
 end
@@ -174,28 +192,23 @@ set q2_vce_peak_text = $&q2_vce_peak_v
 * raw nodes on the uniform grid
 linearize
 set wr_vecnames
-wrdata CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.wave v(rf_out) v(vcc) i(vcc) v(bias) i(v.xbias.vsense) v(vcas_feed) i(vcas)
-let supply_w = -v(vcc)*i(vcc) - v(vcas_feed)*i(vcas) - v(bias)*i(v.xbias.vsense)
+wrdata CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.wave v(rf_out) v(vcc) v(vcc_feed) i(vcc) v(bias) i(v.xbias.vsense) v(vcas_feed) i(vcas)
 let out_v = v(rf_out)
 let vcas_v = v(vcas)
 
 * fundamental and cascode node mean in each window
 let vcas_mean_v = vector(levels)
 let pout_dbm = vector(levels)
-let pdc_w = vector(levels)
-let pae_pct = vector(levels)
 let k = 0
 while k lt levels
   let first = k*segment_steps + dwell_steps
   let last = first + window_steps - 1
   let window_t = time[$&first,$&last]
   let window_v = out_v[$&first,$&last]
-  let pdc_w[$&k] = mean(supply_w[$&first,$&last])
   let inphase = 2*mean(window_v*cos(2*pi*f0*window_t))
   let quadrature = 2*mean(window_v*sin(2*pi*f0*window_t))
   let tone_w = (inphase^2 + quadrature^2)/(2*50)
   let pout_dbm[$&k] = 10*log10(tone_w/1e-3)
-  let pae_pct[$&k] = 100*(tone_w - 1e-3*10^(pin_dbm[$&k]/10))/pdc_w[$&k]
   let vcas_mean_v[$&k] = mean(vcas_v[$&first,$&last])
   let k = k + 1
 end

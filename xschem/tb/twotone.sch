@@ -9,13 +9,14 @@ V {}
 S {}
 E {}
 T {Tones at 28 GHz -+ spacing/2, each window 2/spacing long. The spacing comes from the CACE condition.} -40 -520 0 0 0.3 0.3 {}
-T {Supplies reach the chip through the bond-wire model. The bias stand-in and the ideal cascode source give way to the bias cell.} -40 -420 0 0 0.3 0.3 {}
+T {Supplies reach the chip through the bond-wire model, fed through 1nH so that each level sees a settled supply.
+The bias stand-in and the ideal cascode source give way to the bias cell.} -40 -420 0 0 0.3 0.3 {}
 C {devices/vsource.sym} 0 -200 0 0 {name=Vcc value=CACE\{vdd\} savecurrent=false}
 N 0 -230 0 -250 {lab=vcc_feed}
 C {devices/lab_pin.sym} 0 -250 1 0 {name=p1 sig_type=std_logic lab=vcc_feed}
 N 0 -170 0 -150 {lab=GND}
 C {devices/gnd.sym} 0 -150 0 0 {name=l1 lab=GND}
-C {bondwire.sym} 200 -280 0 0 {name=xw_vcc}
+C {bondwire.sym} 200 -280 0 0 {name=xw_vcc feed=1n}
 N 140 -280 120 -280 {lab=vcc_feed}
 C {devices/lab_pin.sym} 120 -280 0 0 {name=p2 sig_type=std_logic lab=vcc_feed}
 N 260 -280 280 -280 {lab=vcc}
@@ -25,7 +26,7 @@ N 0 -30 0 -50 {lab=vcas_feed}
 C {devices/lab_pin.sym} 0 -50 1 0 {name=p4 sig_type=std_logic lab=vcas_feed}
 N 0 30 0 50 {lab=GND}
 C {devices/gnd.sym} 0 50 0 0 {name=l2 lab=GND}
-C {bondwire.sym} 200 -80 0 0 {name=xw_vcas}
+C {bondwire.sym} 200 -80 0 0 {name=xw_vcas feed=1n}
 N 140 -80 120 -80 {lab=vcas_feed}
 C {devices/lab_pin.sym} 120 -80 0 0 {name=p5 sig_type=std_logic lab=vcas_feed}
 N 260 -80 280 -80 {lab=vcas}
@@ -35,7 +36,7 @@ N 60 160 80 160 {lab=bias}
 C {devices/lab_pin.sym} 80 160 2 0 {name=p7 sig_type=std_logic lab=bias}
 N 0 200 0 220 {lab=GND}
 C {devices/gnd.sym} 0 220 0 0 {name=l3 lab=GND}
-C {bondwire.sym} 200 120 0 0 {name=xw_bias}
+C {bondwire.sym} 200 120 0 0 {name=xw_bias feed=1n}
 N 140 120 120 120 {lab=bias}
 C {devices/lab_pin.sym} 120 120 0 0 {name=p8 sig_type=std_logic lab=bias}
 N 260 120 280 120 {lab=iref}
@@ -90,10 +91,11 @@ let spacing_hz         = CACE\{spacing\}
 * ngspice starts two threads whatever OMP_NUM_THREADS says, so one is set here.
 set num_threads = 1
 
-* time grid, 20 points per period of f0
+* Output grid of 20 points per period of f0. ngspice steps at most half of it, because
+* a run at the full grid read OP1dB 0.054 dB and p2t 0.094 dB higher.
 let f0              = 28e9
 let step            = 1/(20*f0)
-let max_step        = step
+let max_step        = step/2
 let ramp_steps      = 40
 
 * Only the two planned spacings fit whole periods of both tones in a window of the grid.
@@ -149,24 +151,31 @@ set wr_singlescale
 unset wr_vecnames
 wrdata CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.sched window_start_s window_length_s
 
-save v(rf_out) v(vcc) i(vcc) v(bias) i(v.xbias.vsense) v(vcas_feed) i(vcas)
+save v(rf_out) v(vcc) v(vcc_feed) i(vcc) v(bias) i(v.xbias.vsense) v(vcas_feed) i(vcas)
 
 * The grid step is written out because $& prints six digits, and linearize takes it from tran.
 let stop_s = levels*segment_steps*step
 tran 1.7857142857142857e-12 $&stop_s 0 $&max_step
 
-* raw nodes on the uniform grid
+* Raw nodes on the uniform grid. ngspice steps off that grid, where linear interpolation
+* reads a 28 GHz tone up to 0.1 dB low, so the output is interpolated again by cubics.
+set raw_plot = $curplot
 linearize
+set polydegree = 3
+let out_v = interpolate(\{$raw_plot\}.v(rf_out))
 set wr_vecnames
-wrdata CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.wave v(rf_out) v(vcc) i(vcc) v(bias) i(v.xbias.vsense) v(vcas_feed) i(vcas)
-let supply_w = -v(vcc)*i(vcc) - v(vcas_feed)*i(vcas) - v(bias)*i(v.xbias.vsense)
-let out_v = v(rf_out)
+wrdata CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.wave out_v v(vcc) v(vcc_feed) i(vcc) v(bias) i(v.xbias.vsense) v(vcas_feed) i(vcas)
+
+* DC power of every source at its own terminal, not at the chip side of the bond wire
+let supply_w = -v(vcc_feed)*i(vcc) - v(vcas_feed)*i(vcas) - v(bias)*i(v.xbias.vsense)
+let chip_v = v(vcc)
 
 * tones, IM3 products and DC power in each window
 let imd3_dbc = vector(levels)
 let pout_dbm = vector(levels)
 let pdc_w = vector(levels)
 let pae_pct = vector(levels)
+let vcc_mean_v = vector(levels)
 let k = 0
 while k lt levels
   let first = k*segment_steps + dwell_steps
@@ -174,6 +183,7 @@ while k lt levels
   let window_t = time[$&first,$&last]
   let window_v = out_v[$&first,$&last]
   let pdc_w[$&k] = mean(supply_w[$&first,$&last])
+  let vcc_mean_v[$&k] = mean(chip_v[$&first,$&last])
   let inphase = 2*mean(window_v*cos(2*pi*lower_hz*window_t))
   let quadrature = 2*mean(window_v*sin(2*pi*lower_hz*window_t))
   let lower_w = (inphase^2 + quadrature^2)/(2*50)
@@ -197,6 +207,10 @@ while k lt levels
   let k = k + 1
 end
 
+* sag of the on-chip supply from the first level to the last
+let final = levels - 1
+let vcc_sag_mv = 1000*(vcc_mean_v[0] - vcc_mean_v[$&final])
+
 * IMD3 rising through -25 dBc, between two levels
 let crossing = 0
 let k = 0
@@ -210,6 +224,7 @@ end
 
 * figures
 print spacing_hz
+print vcc_sag_mv
 if crossing ge 1
   let below = crossing - 1
   let fraction = (-25 - imd3_dbc[$&below])/(imd3_dbc[$&crossing] - imd3_dbc[$&below])
