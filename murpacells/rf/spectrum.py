@@ -1,5 +1,5 @@
 # ==========================================================================
-# spectrum.py   compression and two-tone figures by numpy FFT
+# spectrum.py   compression, efficiency and two-tone figures by FFT
 # ==========================================================================
 
 import argparse
@@ -301,8 +301,9 @@ def compression_figures(levels):
 # --------------------------------------------------------------------------
 
 def efficiency_figures(levels):
-    """Peak PAE with its drive, and the largest output power. The peak is None where the
-    highest PAE sits at the first or last level, since the sweep may then miss the maximum."""
+    """Peak PAE with its drive and the largest output power, and the reason for withholding
+    the peak (None when it is given). The peak is withheld where the highest PAE sits at the
+    first or last level, since the sweep may then miss the maximum."""
     peak = max(range(len(levels)), key=lambda number: levels[number].pae_pct)
     figures = {
         "pae_peak_pct":     levels[peak].pae_pct,
@@ -425,15 +426,15 @@ efficiency:
   code 1, where that level is the first or the last of the sweep.
 
 example:
-  python3 -m murpacells.rf.spectrum compression compression.dat \\
-      --schedule compression.sched --supply 'v(vcc)' 'i(vcc)'
+  python3 -m murpacells.rf.spectrum compression compression.wave \\
+      --schedule compression.sched --output out_v --supply 'v(vcc_feed)' 'i(vcc)'
 """
 
 
 def parse_arguments(argv):
     parser = argparse.ArgumentParser(prog="python3 -m murpacells.rf.spectrum", epilog=HELP,
                                      formatter_class=argparse.RawDescriptionHelpFormatter,
-                                     description="Recompute the compression and two-tone figures from ngspice waveforms.")
+                                     description="Recompute the compression, efficiency and two-tone figures from ngspice waveforms.")
     commands = parser.add_subparsers(dest="command", required=True)
     for name, text in (("compression", "op1db_dbm, gain_db and pae_1db_pct"),
                        ("efficiency", "pae_peak_pct, pin_pae_peak_dbm and psat_dbm"),
