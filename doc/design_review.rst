@@ -5,13 +5,14 @@ The murpacells driver is a 28 GHz class AB cascode stage. The plan had four
 unit cells (UCs) in two segments, and the compression study of doc/design.rst
 raised that to six UCs in three segments. A replica mirror biases it, and a
 shunt regulator holds its cascode node. The plan for the driver, the
-architecture of murpacells, was examined twice before any layout was drawn.
+architecture of murpacells, was examined three times before any layout was
+drawn, and the driver's figures were recomputed once outside the project.
 Each finding changed the plan or added a rule to the project, and it stays
 open until its test or run shows that the fix works. Section numbers in the
 tables refer to the architecture of murpacells.
 
-The primitives, the driver's schematic and its sparams, compression, devices
-and two-tone benches exist. The bias cell, the driver's layout and its
+The primitives, the driver's schematic and its sparams, compression,
+efficiency, devices and two-tone benches exist. The bias cell, the driver's layout and its
 extraction do not, so the benches feed the bias pins from testbench
 stand-ins and every figure below is from the schematic.
 
@@ -47,7 +48,7 @@ in the table below.
      - blocks CI
      - Stepped drive over the top 10 dB only, with an 11 ns dwell and a 1.8 ps step where the recomputation agrees with 0.9 ps within 0.05 dB. One compression run on the extracted driver is timed before the budget is fixed (3.3, 3.6, 10).
      - timed ``signoff sim`` of compression on the extracted driver. A CI log with the count and time of every run.
-     - partly covered. The compression bench was timed on the schematic (``murpacells.study timing``, doc/design.rst section 6): one CI run, 2 dB steps at 1.79 ps, takes 38.5 s on one core, and 0.89 ps moves OP1dB by 0.045 dB. The whole driver run took 34 CPU minutes. The 30 s target is missed, and the extracted driver cannot be timed until it has a layout.
+     - partly covered. The compression bench was timed on the schematic (``murpacells.study timing`` of 2026-12-21, doc/design.rst section 6): one CI run, 2 dB steps at 1.79 ps, takes 17 to 19 s on one thread, and 0.89 ps moves OP1dB by 0.020 dB. The efficiency bench takes 45 to 54 s and runs at the corners only. The extracted driver cannot be timed until it has a layout.
    * - 3
      - Thermal lag of a ramped drive
      - Q2 moves 1.7 K per dB near compression, so a 0.1 dB/ns ramp lags 1 to 2 K rather than the planned 0.2 K. The 20 ns full two-tone window spans 2 dB of drive, and an FFT of that ramp leaks -31 dBc into the IM3 bins. A true -25 dBc then reads between -21.5 and -30.8 dBc, and p2t moves 1.8 to 2.9 dB.
@@ -75,14 +76,14 @@ in the table below.
      - fails named acceptance items
      - The factor of each fault comes from a sweep in the study and is stated in its patch. The load line is set by load-pull and never chosen to make a fault fail (1.7, 7.3).
      - s21 sweep against the inductor factor, op1db sweep against the UC count, then ``signoff run`` with each fault
-     - covered on the schematic. The s21 sweep against the inductor factor and the op1db sweep against the UC count are in doc/design.rst sections 4 and 5. array_shrunk (six UCs to four, 10.6 dBm at slow) is caught by spec:op1db in signoff. inductor_size (Li halved, 12.9 dB at slow) is not caught by spec:s21 and stands as a listed miss, with the figure, in signoff/pending.
+     - covered on the schematic. The s21 sweep against the inductor factor and the op1db sweep against the UC count are in doc/design.rst sections 4 and 5. array_shrunk (six UCs to four, 10.9 dBm at slow in ``murpacells.study cells`` of 2026-12-21) is caught by spec:op1db in signoff. inductor_size halves the output resonator Lout1 to Lout3 in every segment, which moves the S21 peak to 35.5 GHz and S21 to 9.09 dB at slow (``murpacells.study inductors`` of 2026-12-21). signoff cannot judge it until spec:s21 is held on an extracted netlist, so it stands in signoff/pending with that figure.
    * - 7
      - Inner-net probes void binding figures
      - kpex names a net only from a layout label, and signoff renames nothing inside the project's own extraction. Printing a missing node is an ngspice error that voids the whole run, so op1db would be lost together with the per-HBT vce_peak figures.
      - blocks a binding row
      - Binding figures come from port nodes only, and inner-net figures sit in the devices bench. Inner nets are labelled in the top cell and named from the LVS cross-reference (3.2).
      - a test that every node named by a bench exists in the extracted netlist. ``signoff sim`` of each bench on the extracted driver.
-     - partly covered. compression and twotone print figures of port nodes only, and the per-HBT VCE and the cascode shift are in the devices bench, which probes v(xdut.xK.c1) literally. The locked stretch row vce_peak names compression.vce_peak_v, so it is reported as not measured. The node test against the extracted netlist waits for the layout.
+     - partly covered. compression, efficiency and twotone print figures of port nodes only. The per-HBT VCE, vce_peak_v and the cascode shift are in the devices bench, which probes v(xdut.xK.c1) literally and which the stretch row vce_peak now reads. The node test against the extracted netlist waits for the layout.
 
 Two further remarks needed no design change. The 0.5 dB output-match loss
 holds for an inductor Q of 12 at a loaded Q near 1, and the sg13_lv gate
@@ -126,7 +127,81 @@ rules are listed in the table below.
      - Before each release the 100 MHz two-tone bench runs on the extracted netlist at all three corners and is held to the p2t limit of 10 dBm. A miss stands in signoff/pending, which blocks the release.
      - partly built. ``signoff/driver.toml`` names the two-tone deck by its spacing (full at 100 MHz by default, ci at 1 GHz with ``-D spacing=ci``), each deck prints its spacing, and a goal holds it to the spacing of the run. The 100 MHz run on the extracted netlist needs the layout, so the case stays listed as murpacells:miss:review2-4 in signoff/pending.
 
-3 Upkeep
+3 Review of the layout, extraction and fidelity changes
+-------------------------------------------------------
+
+A third review read the plan's changes for the layout, the extraction and
+the bench fidelity before the layout was started. Its five findings are
+listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 12 30 30 25
+
+   * - No.
+     - Finding
+     - Fix in the plan
+     - Covered by
+     - Status
+   * - 17
+     - Faults that change the schematic break a layout of fixed segments
+     - The floorplan takes the segment count and each spiral's outline from the schematic, and the four-UC driver and the driver at the inductor_size factor are held by drc and lvs (6.1).
+     - signoff's faults check with array_shrunk and inductor_size, and drc and lvs of the two off-grid drivers
+     - not built yet. The driver has no layout.
+   * - 18
+     - The CI budget does not close on the plan's own figures
+     - A short compression sweep for the corners and the 40 op1db_mc samples, a separate efficiency bench at the corners only, the slowdown measured on the first extraction, and KLU and coupling-capacitance reduction as measured levers (3.2, 3.3, 10).
+     - timed signoff runs on 2 cores, and the CI table rebuilt in doc/design.rst
+     - partly built. The compression bench keeps seven levels and prints pae_1db_pct, and peak PAE comes from the efficiency bench at the corners only. Both are timed on one thread in doc/design.rst section 6. The extracted driver and the CI table wait for the layout.
+   * - 19
+     - emitter_open may be unable to fail lvs
+     - The label-loss risk is settled on the driver's first lvs, with a 'tool:' row and the kit's run_lvs.py as the stand-in if it stands (6.3, 7.3).
+     - the driver's lvs, and the second emitter_open entry while the 'tool:' row stands
+     - not built yet. The driver has no layout.
+   * - 20
+     - The peak-PAE error voids binding figures
+     - Peak PAE sits in its own bench at the corners, and its error withholds only pae_peak_pct (3.2).
+     - a case with the maximum at the last level, in which op1db is still printed
+     - covered. tests/test_driver_benches.py runs the efficiency and compression benches on a behavioural stand-in whose PAE still rises at the last level. The efficiency bench withholds pae_peak_pct and prints psat_dbm, and the compression bench prints op1db_dbm. ``signoff sim`` of the efficiency deck cut to its compression levels read the row pae_peak as not measured and kept psat_dbm and vcc_sag_mv (run of 2026-12-21).
+   * - 21
+     - The skin ladder cannot follow the complex slab impedance, and the one-face assumption is unchecked
+     - The stated term is the complex one-face slab impedance, checked by a numpy filament solve at 0.1, 1 and 28 GHz (5.1).
+     - the model's test against the closed form at six frequencies and against the filament solve
+     - not built yet
+
+4 Second computations of the driver on its schematic
+----------------------------------------------------
+
+The driver's reported figures were recomputed outside the project at tt on
+the schematic. S21, S11, mu, OP1dB and the two-tone figures agreed, and the
+three faults below were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 12 30 30 25
+
+   * - No.
+     - Finding
+     - Fix in the plan
+     - Covered by
+     - Status
+   * - 22
+     - PAE is booked at an on-chip node that sags during the sweep
+     - The DC power of every source is taken at its own terminal, the feed settles within a level, and each bench prints the vcc sag (3.2).
+     - a bookkeeping test whose node and terminal voltages differ
+     - covered. The compression, efficiency and two-tone benches count v(vcc_feed), v(vcas_feed) and v(bias) with their sources' currents, and feed the chip through a 1 nH supply feed that settles in about 2 ns. tests/test_driver_benches.py checks each deck's bookkeeping against its netlist, with five bad decks that must fail, and runs a stand-in whose PAE and sag are computed by hand. tests/test_spectrum.py holds the recomputation to the terminal on a file whose chip node sags by 0.2 V.
+   * - 23
+     - The peak PAE is a clamp
+     - The efficiency bench drives past the PAE maximum (3.2, 3.3).
+     - a case with the maximum at the last level
+     - covered. The efficiency bench continues the compression levels in 1 dB steps to 10.5 dBm and withholds pae_peak_pct when the highest PAE is at either end. In ``signoff run signoff/driver.toml -D spacing=ci`` of 2026-12-21 the peak lies inside the sweep at every corner (doc/design.rst section 7).
+   * - 24
+     - The inductor model's low-frequency inductance is ten times too large
+     - The ladder is fitted to the complex internal impedance, and mu is recorded from 1 MHz (5.1).
+     - the model's test at 0.01 to 100 GHz
+     - not built yet
+
+5 Upkeep
 --------
 
 This document is kept current as benches and runs are added. The status of a
