@@ -294,6 +294,14 @@ def test_devices_picks_the_highest_vce(tmp_path, levels, core_v, swing, expected
     assert printed["vce_peak_v"] == pytest.approx(max(q1, q2), abs=0.01)
 
 
+def test_devices_without_a_probed_cell_fails(tmp_path):
+    """A driver that lacks the sixth cell leaves v(xdut.x6.c1) undefined, which must fail the run."""
+    driver = standin().replace("x6 gnd standin_cell level={level_x6} swing={swing_x6}\n", "")
+    assert driver != standin()
+    with pytest.raises(pytest.fail.Exception, match=r"(?s)ngspice failed.*x6"):
+        run_deck(tmp_path, "devices", driver)
+
+
 def test_pae_still_rising_withholds_only_the_peak(tmp_path):
     """
     A stand-in whose gain falls 0.5 dB per dB past its knee gains PAE up to the last level.

@@ -531,6 +531,16 @@ def test_twotone_refuses_a_window_of_f0_periods(capsys):
     assert code != 0 and not out and "periods of the lower tone" in err
 
 
+@pytest.mark.parametrize("waveforms, schedule, message", [
+    ("truncated.dat", "good.sched",    "so the file is truncated"),
+    ("garbled.dat",   "good.sched",    "is not a finite number"),
+    ("good.dat",      "missing.sched", "No such file"),
+])
+def test_efficiency_of_a_bad_input_fails(capsys, waveforms, schedule, message):
+    code, out, err = run(["efficiency", CASES / waveforms, "--schedule", CASES / schedule, *GOOD[4:]], capsys)
+    assert code != 0 and not out and message in err
+
+
 @pytest.mark.parametrize("arguments, code", [(GOOD, 0), (["compression", CASES / "truncated.dat", *GOOD[2:]], 1)])
 def test_exit_code_of_the_module(arguments, code):
     done = subprocess.run([sys.executable, "-m", "murpacells.rf.spectrum", *map(str, arguments)],
