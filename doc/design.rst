@@ -267,7 +267,11 @@ whole driver
 configuration, with 40 samples each of sparams and compression and the
 sparams, compression, efficiency, devices and two-tone benches at three
 corners, took 36.9 CPU minutes (5 minutes 31 seconds on eight cores) in the
-run of section 7.
+run of section 7. A clean clone of commit 8949206 ran ``.ci/run`` in 24 min
+9 s pinned to two cores (``taskset -c 4,5``, with two other runs of it on
+other cores), of which the unit tests took 4 min 23 s and the driver's spec
+check 14 min 36 s. The architecture, section 10, records 31 min 43 s for
+the tree before these bench changes, with 17 min 23 s for the driver's spec.
 
 The two-tone levels span 11 dB, not the 6 dB first planned, because the drive
 at which IMD3 reaches -25 dBc lies at -4.3 dBm at tt, -0.7 dBm at slow and

@@ -48,7 +48,7 @@ in the table below.
      - blocks CI
      - Stepped drive over the top 10 dB only, with an 11 ns dwell and a 1.8 ps step where the recomputation agrees with 0.9 ps within 0.05 dB. One compression run on the extracted driver is timed before the budget is fixed (3.3, 3.6, 10).
      - timed ``signoff sim`` of compression on the extracted driver. A CI log with the count and time of every run.
-     - partly covered. The compression bench was timed on the schematic (``murpacells.study timing`` of 2026-12-21, doc/design.rst section 6): one CI run, 2 dB steps at 1.79 ps, takes 17 to 19 s on one thread, and 0.89 ps moves OP1dB by 0.020 dB. The efficiency bench takes 45 to 54 s and runs at the corners only. The extracted driver cannot be timed until it has a layout.
+     - partly covered. The compression bench was timed on the schematic (``murpacells.study timing`` of 2026-12-21, doc/design.rst section 6): one CI run, 2 dB steps with ngspice held to 0.89 ps, takes 25 s on one thread, and 0.45 ps moves OP1dB by 0.021 dB, where 1.79 ps would move it by 0.054 dB. The efficiency bench takes 72 s and runs at the corners only. A clean clone ran ``.ci/run`` in 24 min 9 s on two cores. The extracted driver cannot be timed until it has a layout.
    * - 3
      - Thermal lag of a ramped drive
      - Q2 moves 1.7 K per dB near compression, so a 0.1 dB/ns ramp lags 1 to 2 K rather than the planned 0.2 K. The 20 ns full two-tone window spans 2 dB of drive, and an FFT of that ramp leaks -31 dBc into the IM3 bins. A true -25 dBc then reads between -21.5 and -30.8 dBc, and p2t moves 1.8 to 2.9 dB.
