@@ -39,19 +39,25 @@ OCTAGON = 8 * math.tan(math.pi / 8)     # perimeter over width across flats
 # Planar Spiral Inductances", IEEE J. Solid-State Circuits 34(10), 1999
 C1, C2, C3, C4 = 1.07, 2.29, 0.00, 0.19
 
-# Skin ladder fitted once by fit_ladder(). Each section (r, u) is a resistor
-# of r R_dc across an inductor that hands over to it at u times the
-# frequency where the skin depth equals the thickness. The span of u covers
-# 0.1 to 100 GHz on both TopMetal1 and TopMetal2.
+# Internal impedance of the trace: a slab of depth a with the field on one
+# face, Z = R_dc (ka) coth(ka), k = (1 + j) / delta. The ladder below is fitted
+# once by fit_ladder() to that impedance in u = f / f_a, where f_a is the
+# frequency at which delta equals a. Each section (r, u) is a resistor of
+# r R_dc across an inductor that hands over to it at u f_a. The span of u
+# covers 0.01 to 100 GHz at -40 to 85 C on TopMetal1 and TopMetal2 for every
+# depth that FORMS gives.
 LADDER = (
-    (0.1364, 0.03162),
-    (0.2720, 0.2399),
-    (0.7718, 1.820),
-    (3.033,  13.80),
-    (10.52,  104.7),
+    (2.05264, 5.01187),
+    (3.03272, 23.2631),
+    (7.76661, 107.978),
+    (9.71945, 501.187),
+    (82.4076, 2326.31),
 )
-SECTIONS = 5
-FIT_SPAN = (0.03, 150.0)
+SECTIONS     = 5
+FIT_SPAN     = (1e-4, 150.0)
+FIT_POINTS   = 401
+INTERNAL_DC  = 2.0 / 3.0        # Im{x coth x} / u as u goes to 0, x = (1 + j) sqrt(u)
+TEMPERATURES = (-40.0, 85.0)
 
 # grid of the printed table
 TABLE_W  = (3e-6, 5e-6, 8e-6)
@@ -84,6 +90,10 @@ class Metal:
     def skin_frequency(self):
         """The frequency at which the skin depth equals the thickness."""
         return self.resistivity / (math.pi * MU_0 * self.thickness ** 2)
+
+    def depth_frequency(self, depth, temperature=TNOM):
+        """The frequency at which the skin depth equals depth, at a temperature."""
+        return self.resistivity * (1 + self.tc1 * (temperature - TNOM)) / (math.pi * MU_0 * depth ** 2)
 
     @property
     def plate(self):
@@ -278,48 +288,98 @@ def bar_inductance(length, width, thickness):
 
 
 # --------------------------------------------------------------------------
-# Skin effect and its ladder
+# Internal impedance and its ladder
 # --------------------------------------------------------------------------
 
-def skin_ratio(frequency, metal):
-    """R(f) / R_dc = (t / delta) / (1 - exp(-t / delta)), delta = sqrt(rho / (pi f mu0))."""
-    depth = np.sqrt(metal.resistivity / (math.pi * np.asarray(frequency, dtype=float) * MU_0))
-    ratio = metal.thickness / depth
-    return ratio / -np.expm1(-ratio)
+@dataclass(frozen=True)
+class Form:
+    """Depth a of the slab that stands for a trace: the thickness, or a share of area over perimeter."""
+    name: str
+    perimeter: float        # 0 for the one-face slab, else a / (w t / 2 (w + t))
+
+    def depth(self, width, thickness):
+        if not self.perimeter:
+            return thickness
+        return self.perimeter * width * thickness / (2 * (width + thickness))
+
+    def expression(self, width, thickness):
+        """The depth as a SPICE expression of the width parameter."""
+        if not self.perimeter:
+            return number(thickness)
+        return f"{number(self.perimeter * thickness / 2)}*{width}/({width} + {number(thickness)})"
 
 
-def ladder_ratio(frequency, metal, ladder=LADDER):
+# The filament solve of murpacells.filament puts R at 28 GHz 1.9 to 2.4 times
+# under the one-face slab, for w = 5 and 10 um, isolated or over the shield.
+# Its R is met by a depth of 1.35 to 1.40 times the all-perimeter depth
+# w t / 2 (w + t): 1.36 for an isolated trace (spirals) and 1.39 over the
+# Metal1 to Metal3 shield (lines).
+ONE_FACE = Form("one face", 0.0)
+FORMS    = {"spiral": Form("perimeter, isolated", 1.36), "line": Form("perimeter, over the shield", 1.39)}
+
+
+def slab_ratio(frequency, metal, depth, temperature=TNOM):
+    """Z / R_dc = x coth x of the slab, x = (1 + j) a / delta."""
+    u = np.asarray(frequency, dtype=float) / metal.depth_frequency(depth, temperature)
+    if not np.all(np.isfinite(u)) or np.any(u <= 0):
+        raise PassiveError("the slab impedance needs positive, finite frequencies")
+    x = (1 + 1j) * np.sqrt(u)
+    return x / np.tanh(x)
+
+
+def ladder_ratio(frequency, metal, depth, temperature=TNOM, ladder=LADDER):
     """Impedance of the ladder over R_dc: 1 plus each section r R_dc in parallel with its inductor."""
-    total = np.ones_like(np.asarray(frequency, dtype=float), dtype=complex)
+    u = np.asarray(frequency, dtype=float) / metal.depth_frequency(depth, temperature)
+    total = np.ones_like(u, dtype=complex)
     for share, corner in ladder:
-        step = 1j * np.asarray(frequency) / (corner * metal.skin_frequency)
+        step = 1j * u / corner
         total = total + share * step / (1 + step)
     return total
 
 
-def ladder_reactance(metal, ladder=LADDER):
-    """Ladder inductance at FREQUENCY per ohm of R_dc, H/ohm."""
-    return float(ladder_ratio(FREQUENCY, metal, ladder).imag) / (2 * math.pi * FREQUENCY)
+def internal_dc(metal, depth):
+    """DC internal inductance per ohm of R_dc, mu0 a^2 / 3 rho in H/ohm (mu0 t l / 3w for a = t)."""
+    return INTERNAL_DC / (2 * math.pi * metal.depth_frequency(depth))
 
 
-def worst_deviation(frequencies, metal, ladder=LADDER):
-    """(frequency, relative error) where the ladder's R lies furthest from the closed form."""
+def worst_deviation(frequencies, metal, depth, temperature=TNOM, ladder=LADDER):
+    """(frequency, part, relative error) where the ladder lies furthest from the slab, part 'R' or 'X'."""
     frequencies = np.asarray(frequencies, dtype=float)
-    errors = ladder_ratio(frequencies, metal, ladder).real / skin_ratio(frequencies, metal) - 1
-    index = int(np.argmax(np.abs(errors)))
-    return float(frequencies[index]), float(errors[index])
+    ladder_z = ladder_ratio(frequencies, metal, depth, temperature, ladder)
+    slab_z = slab_ratio(frequencies, metal, depth, temperature)
+    worst = None
+    for part, errors in (("R", ladder_z.real / slab_z.real - 1), ("X", ladder_z.imag / slab_z.imag - 1)):
+        index = int(np.argmax(np.abs(errors)))
+        if worst is None or abs(errors[index]) > abs(worst[2]):
+            worst = (float(frequencies[index]), part, float(errors[index]))
+    return worst
 
 
 def fit_sections(corners, span=FIT_SPAN):
-    """Section shares for fixed corners, by least squares reweighted towards minimax relative error."""
-    points = np.logspace(math.log10(span[0]), math.log10(span[1]), 301)
-    ratio = np.sqrt(points) / -np.expm1(-np.sqrt(points))
-    steps = (points[:, None] / np.asarray(corners)[None, :]) ** 2
-    basis = steps / (1 + steps)
-    weight = 1 / ratio
-    for _ in range(25):
-        shares, *_ = np.linalg.lstsq(basis * weight[:, None], (ratio - 1) * weight, rcond=None)
-        error = (1 + basis @ shares) / ratio - 1
+    """
+    Section shares for fixed corners, by least squares on the relative errors
+    of R and X, reweighted towards minimax. The DC internal inductance is held
+    exactly: sum r / u = 2/3.
+    """
+    corners = np.asarray(corners, dtype=float)
+    points = np.logspace(math.log10(span[0]), math.log10(span[1]), FIT_POINTS)
+    x = (1 + 1j) * np.sqrt(points)
+    target = x / np.tanh(x)
+    step = 1j * points[:, None] / corners[None, :]
+    basis = step / (1 + step)
+    matrix = np.vstack([basis.real / target.real[:, None], basis.imag / target.imag[:, None]])
+    wanted = np.concatenate([(target.real - 1) / target.real, np.ones(len(points))])
+    held = (1 / corners)[None, :]
+    weight = np.ones(len(wanted))
+    for _ in range(40):
+        weighted = matrix * weight[:, None]
+        system = np.block([[2 * weighted.T @ weighted, held.T], [held, np.zeros((1, 1))]])
+        right = np.concatenate([2 * weighted.T @ (wanted * weight), [INTERNAL_DC]])
+        try:
+            shares = np.linalg.solve(system, right)[:-1]
+        except np.linalg.LinAlgError:
+            return None, math.inf
+        error = matrix @ shares - wanted
         weight = weight * np.sqrt(np.abs(error) + 1e-12)
         weight = weight / weight.max()
     return shares, float(np.abs(error).max())
@@ -331,12 +391,12 @@ def fit_ladder(candidates=None, span=FIT_SPAN):
     spaced evenly in log frequency. Returns (ladder, worst relative error).
     """
     if candidates is None:
-        candidates = [first * ratio ** np.arange(SECTIONS) for first in np.logspace(-2.5, -0.5, 21)
-                      for ratio in np.logspace(0.4, 1.2, 21)]
+        candidates = [first * ratio ** np.arange(SECTIONS) for first in np.logspace(-1, 1.5, 26)
+                      for ratio in np.logspace(0.3, 1.3, 31)]
     best = None
     for corners in candidates:
         shares, worst = fit_sections(corners, span)
-        if (shares <= 0).any():
+        if shares is None or (shares <= 0).any():
             continue
         if best is None or worst < best[1]:
             best = (tuple((float(share), float(corner)) for share, corner in zip(shares, corners)), worst)
@@ -345,40 +405,63 @@ def fit_ladder(candidates=None, span=FIT_SPAN):
     return best
 
 
+def fit_span(stack=None, widths=(W_MIN, 30e-6)):
+    """The span of u that 0.01 to 100 GHz covers at -40 and 85 C, on both metals, for each form and width."""
+    stack = stack or read_stack()
+    lows, highs = [], []
+    for metal in (stack.top, stack.lower):
+        for form in FORMS.values():
+            for width in widths:
+                depth = form.depth(width, metal.thickness)
+                lows.append(0.01e9 / metal.depth_frequency(depth, TEMPERATURES[1]))
+                highs.append(100e9 / metal.depth_frequency(depth, TEMPERATURES[0]))
+    return min(lows), max(highs)
+
+
 # --------------------------------------------------------------------------
 # Lumped models
 # --------------------------------------------------------------------------
 
 @dataclass(frozen=True)
 class Model:
-    inductance: float       # H, met exactly at FREQUENCY
-    metals: tuple           # (Metal, R_dc at TNOM) for each metal of the path
+    inductance: float       # H, current-sheet or bar formula
+    metals: tuple           # (Metal, R_dc at TNOM, slab depth) for each metal of the path
     contact: float          # TopVia2 arrays, ohm
     capacitance: float      # oxide capacitance at each end, F
     substrate: float        # substrate resistance at each end, ohm
+    bar: bool = False       # the formula is a partial inductance at DC, so it holds the internal part
 
     def resistance_dc(self, temperature=TNOM):
-        return sum(ohms * (1 + metal.tc1 * (temperature - TNOM)) for metal, ohms in self.metals) + self.contact
+        return sum(ohms * (1 + metal.tc1 * (temperature - TNOM)) for metal, ohms, _ in self.metals) + self.contact
+
+    @property
+    def internal_inductance_dc(self):
+        return sum(ohms * internal_dc(metal, depth) for metal, ohms, depth in self.metals)
 
     @property
     def series_inductance(self):
         """
-        The ladder adds inductance of its own, so the series inductor is
-        reduced by the ladder's share at FREQUENCY to keep the total at the
-        formula's value there.
+        The external inductance in series with the ladder. A bar's partial
+        inductance already holds the DC internal part, which the ladder adds
+        again, so it is taken off.
         """
-        return self.inductance - sum(ohms * ladder_reactance(metal) for metal, ohms in self.metals)
+        return self.inductance - (self.internal_inductance_dc if self.bar else 0.0)
 
-    def series_impedance(self, frequency):
+    def branch(self, frequency, temperature, ratio):
+        """The series branch with each metal's internal impedance taken from ratio."""
         frequency = np.asarray(frequency, dtype=float)
         total = self.contact + 2j * math.pi * frequency * self.series_inductance
-        for metal, ohms in self.metals:
-            total = total + ohms * ladder_ratio(frequency, metal)
+        for metal, ohms, depth in self.metals:
+            scale = 1 + metal.tc1 * (temperature - TNOM)
+            total = total + ohms * scale * ratio(frequency, metal, depth, temperature)
         return total
 
-    def skin_resistance(self, frequency):
-        """The closed form that the ladder follows."""
-        return self.contact + sum(ohms * skin_ratio(frequency, metal) for metal, ohms in self.metals)
+    def series_impedance(self, frequency, temperature=TNOM):
+        return self.branch(frequency, temperature, ladder_ratio)
+
+    def slab_impedance(self, frequency, temperature=TNOM):
+        """The closed form that the ladder follows, with the external inductance."""
+        return self.branch(frequency, temperature, slab_ratio)
 
     def shunt_admittance(self, frequency):
         omega = 2 * math.pi * np.asarray(frequency, dtype=float)
@@ -391,6 +474,9 @@ class Model:
     def resistance(self, frequency):
         return self.series_impedance(frequency).real
 
+    def total_inductance(self, frequency):
+        return self.series_impedance(frequency).imag / (2 * math.pi * np.asarray(frequency, dtype=float))
+
     def quality(self, frequency):
         impedance = self.series_impedance(frequency)
         return impedance.imag / impedance.real
@@ -401,6 +487,26 @@ class Model:
         return impedance.imag / impedance.real
 
 
+def model_error(model, frequency, impedance, temperature=TNOM):
+    """
+    Relative error of a series impedance against the model's closed form:
+    (R error, L error), L being the external plus the internal inductance.
+    """
+    impedance = complex(impedance)
+    if not (math.isfinite(impedance.real) and math.isfinite(impedance.imag)) or impedance.real <= 0:
+        raise PassiveError(f"series impedance {impedance} at {frequency:g} Hz is not a lossy inductor")
+    closed = complex(model.slab_impedance(frequency, temperature))
+    return impedance.real / closed.real - 1, impedance.imag / closed.imag - 1
+
+
+def check_model(model, frequency, impedance, temperature=TNOM, tolerance=0.02):
+    """Raise unless R and L each lie within tolerance of the closed form."""
+    for part, error in zip(("R", "L"), model_error(model, frequency, impedance, temperature)):
+        if abs(error) > tolerance:
+            raise PassiveError(f"{part} at {frequency:g} Hz and {temperature:g} C lies {error:+.2%} from the "
+                               f"closed form, beyond {tolerance:.0%}")
+
+
 def spreading(area):
     """Spreading resistance of a disc of the given area into the bulk, rho / 4a."""
     return SUBSTRATE_RESISTIVITY / (4 * math.sqrt(area / math.pi))
@@ -409,9 +515,10 @@ def spreading(area):
 def inductor2(w=2e-6, s=2.1e-6, d=15.48e-6, nr_r=1, stack=None):
     stack = stack or read_stack()
     geometry = spiral_geometry(w, s, d, nr_r)
-    metals = ((stack.top, stack.top.sheet * geometry.top / w),)
+    form = FORMS["spiral"]
+    metals = ((stack.top, stack.top.sheet * geometry.top / w, form.depth(w, stack.top.thickness)),)
     if geometry.lower > 0:
-        metals += ((stack.lower, stack.lower.sheet * geometry.lower / w),)
+        metals += ((stack.lower, stack.lower.sheet * geometry.lower / w, form.depth(w, stack.lower.thickness)),)
     contact = geometry.landings * stack.via / geometry.vias if geometry.landings else 0.0
     capacitance = w * (geometry.top * stack.top.plate + geometry.lower * stack.lower.plate) / 2
     substrate = spreading(w * (geometry.top + geometry.lower) / 2)
@@ -422,8 +529,9 @@ def topmetal2_line(length=50e-6, width=10e-6, stack=None):
     stack = stack or read_stack()
     metal = stack.top
     check_line(length, width, metal)
-    return Model(bar_inductance(length, width, metal.thickness), ((metal, metal.sheet * length / width),), 0.0,
-                 width * length * metal.plate / 2, spreading(width * length / 2))
+    depth = FORMS["line"].depth(width, metal.thickness)
+    return Model(bar_inductance(length, width, metal.thickness), ((metal, metal.sheet * length / width, depth),),
+                 0.0, width * length * metal.plate / 2, spreading(width * length / 2), bar=True)
 
 
 # --------------------------------------------------------------------------
@@ -434,16 +542,20 @@ def number(value):
     return f"{value:.7g}"
 
 
-def ladder_lines(metal, ohms, first, card, end=None):
-    """R_dc and the sections of one metal's ladder from node first, ending at node end where given."""
+def ladder_lines(metal, ohms, depth, first, card, end=None):
+    """
+    R_dc and the sections of one metal's ladder from node first, ending at node
+    end where given. Each inductor is r mu0 a^2 / (2 u rho) per ohm of R_dc,
+    with the depth a a parameter of the subcircuit.
+    """
     nodes = [str(first + index) for index in range(len(LADDER) + 2)]
     if end:
         nodes[-1] = end
     lines = [f"R{first} {nodes[0]} {nodes[1]} {card} r={{{ohms}}}"]
     for (share, corner), start, stop in zip(LADDER, nodes[1:], nodes[2:]):
-        henry = share / (2 * math.pi * corner * metal.skin_frequency)
+        henry = share * MU_0 / (2 * corner * metal.resistivity)
         lines += [f"R{start} {start} {stop} {card} r={{{number(share)}*{ohms}}}",
-                  f"L{start} {start} {stop} {{{number(henry)}*{ohms}}}"]
+                  f"L{start} {start} {stop} {{{number(henry)}*{depth}*{depth}*{ohms}}}"]
     return lines, nodes[-1]
 
 
@@ -483,16 +595,18 @@ def inductor2_subckt(stack):
         "* resistance and shunt path",
         f".param rtop     = {{{number(top.sheet)}*top/w}}",
         f".param rlower   = {{{number(lower.sheet)}*lower/w}}",
-        f".param lseries  = {{lsheet - {number(ladder_reactance(top))}*rtop - {number(ladder_reactance(lower))}*rlower}}",
+        "* slab depth of each metal; the current-sheet inductance is the external part",
+        f".param dtop     = {{{FORMS['spiral'].expression('w', top.thickness)}}}",
+        f".param dlower   = {{{FORMS['spiral'].expression('w', lower.thickness)}}}",
         f".param cend     = {{({number(top.plate)}*top + {number(lower.plate)}*lower)*w/2}}",
         f".param rsub     = {{{number(SUBSTRATE_RESISTIVITY / 4 * math.sqrt(2 * math.pi))}/sqrt((top + lower)*w)}}",
         "* nr_r = 1 has no TopMetal1 or TopVia2, whose resistors are held at 1 nohm to avoid zero values",
         ".param rlow     = {max(rlower, 1e-9)}",
-        "L1 LA 10 {lseries}",
+        "L1 LA 10 {lsheet}",
     ]
-    ladder, node = ladder_lines(top, "rtop", 10, "passives_topmetal2")
+    ladder, node = ladder_lines(top, "rtop", "dtop", 10, "passives_topmetal2")
     lines += ladder
-    ladder, node = ladder_lines(lower, "rlow", int(node), "passives_topmetal1")
+    ladder, node = ladder_lines(lower, "rlow", "dlower", int(node), "passives_topmetal1")
     lines += ladder
     lines += [f"R{node} {node} LB {{max(contact, 1e-9)}}"]
     return lines + shunt_lines("LA", "LB", 40) + [".ends inductor2"]
@@ -505,12 +619,14 @@ def topmetal2_line_subckt(stack):
         f".param side     = {{w + {number(metal.thickness)}}}",
         f".param lbar     = {{{number(MU_0 / (2 * math.pi))}*l*(ln(2*l/side) + 0.5 + 0.2235*side/l)}}",
         f".param rdc      = {{{number(metal.sheet)}*l/w}}",
-        f".param lseries  = {{lbar - {number(ladder_reactance(metal))}*rdc}}",
+        f".param depth    = {{{FORMS['line'].expression('w', metal.thickness)}}}",
+        "* the bar's partial inductance holds the DC internal part, which the ladder adds again",
+        f".param lseries  = {{lbar - {number(MU_0 / (3 * metal.resistivity))}*depth*depth*rdc}}",
         f".param cend     = {{{number(metal.plate)}*l*w/2}}",
         f".param rsub     = {{{number(SUBSTRATE_RESISTIVITY / 4 * math.sqrt(2 * math.pi))}/sqrt(l*w)}}",
         "L1 A 10 {lseries}",
     ]
-    ladder, _ = ladder_lines(metal, "rdc", 10, "passives_topmetal2", end="B")
+    ladder, _ = ladder_lines(metal, "rdc", "depth", 10, "passives_topmetal2", end="B")
     return lines + ladder + shunt_lines("A", "B", 40) + [".ends topmetal2_line"]
 
 
@@ -545,7 +661,7 @@ def table(stack=None):
                 model = inductor2(w, S_MIN, d, nr_r, stack)
                 outer = spiral_geometry(w, S_MIN, d, nr_r).outer
                 rows.append(f"{nr_r:>4}  {w * 1e6:>5.0f}  {d * 1e6:>6.0f}  {outer * 1e6:>8.1f}  "
-                            f"{model.inductance * 1e12:>7.1f}  {model.resistance_dc():>8.3f}  "
+                            f"{model.total_inductance(FREQUENCY) * 1e12:>7.1f}  {model.resistance_dc():>8.3f}  "
                             f"{model.resistance(FREQUENCY):>9.3f}  {model.quality(FREQUENCY):>6.2f}  "
                             f"{model.port_quality(FREQUENCY):>6.2f}")
     return "\n".join(rows) + "\n"
@@ -564,12 +680,13 @@ def plot(path, stack=None, w=5e-6):
     for nr_r in TABLE_NR:
         diameters = np.linspace(minimum_diameter(w, S_MIN, nr_r), 150e-6, 60)
         models = [inductor2(w, S_MIN, d, nr_r, stack) for d in diameters]
-        upper.plot(diameters * 1e6, [model.inductance * 1e12 for model in models], label=f"nr_r = {nr_r}")
+        upper.plot(diameters * 1e6, [model.total_inductance(FREQUENCY) * 1e12 for model in models],
+                   label=f"nr_r = {nr_r}")
         line, = bottom.plot(diameters * 1e6, [model.quality(FREQUENCY) for model in models], label=f"nr_r = {nr_r}")
         bottom.plot(diameters * 1e6, [model.port_quality(FREQUENCY) for model in models], linestyle="--",
                     color=line.get_color())
     bottom.plot([], [], color="black", linestyle="--", label="LB and SUB grounded")
-    upper.set_ylabel("L (pH)")
+    upper.set_ylabel("L at 28 GHz (pH)")
     bottom.set_ylabel("Q at 28 GHz")
     bottom.set_xlabel("d (um)")
     upper.set_title(f"inductor2, w = {w * 1e6:g} um, s = {S_MIN * 1e6:g} um")
@@ -609,10 +726,12 @@ def main(argv=None):
         if arguments.plot:
             plot(arguments.plot, stack)
         if arguments.fit:
+            low, high = fit_span(stack)
+            print(f"u needed from 0.01 to 100 GHz at {TEMPERATURES[0]:g} to {TEMPERATURES[1]:g} C: {low:.3g} to {high:.3g}")
             ladder, worst = fit_ladder()
             for share, corner in ladder:
                 print(f"r = {share:.4g}  u = {corner:.4g}")
-            print(f"worst relative error over u = {FIT_SPAN[0]:g} to {FIT_SPAN[1]:g}: {worst:.4f}")
+            print(f"worst relative error of R and X over u = {FIT_SPAN[0]:g} to {FIT_SPAN[1]:g}: {worst:.4f}")
     except PassiveError as error:
         print(f"passives: {error}", file=sys.stderr)
         return 1

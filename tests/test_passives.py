@@ -14,6 +14,7 @@ import pytest
 from murpacells import kit, passives, spice
 
 DEFAULT = (2e-6, 2.1e-6, 15.48e-6, 1)
+DRIVER_SPIRALS = [(5e-6, 2.1e-6, 69.3e-6, 1), (10e-6, 2.1e-6, 124.3e-6, 1)]
 OMEGA = 2 * math.pi * passives.FREQUENCY
 
 
@@ -162,7 +163,7 @@ def test_line_past_a_limit_fails(stack):
 
 
 def test_series_inductance_stays_positive_at_the_smallest_sizes(stack):
-    """The ladder's own inductance is taken off the series inductor; l = w = 2 um leaves the least."""
+    """A line's DC internal inductance is taken off its bar inductance; l = w = 2 um leaves the least."""
     assert passives.topmetal2_line(2e-6, 2e-6, stack).series_inductance > 0.05e-12
     for nr_r in (1, 2, 3):
         least = passives.minimum_diameter(2e-6, 2.1e-6, nr_r)
@@ -288,28 +289,35 @@ def test_dc_resistance_against_the_drawn_area(drawn, stack):
     assert figure == pytest.approx(area / 2.0 ** 2 * stack.top.sheet, rel=0.03)
 
 
-def test_ladder_resistance_at_28_ghz_against_the_closed_form(tmp_path, stack):
-    """
-    The closed form gives 5.51 times R_dc at 28 GHz (t / delta = 5.49) and the
-    ladder lies 0.4 % under it. 3 % allows for the fit's worst error of 1.9 %.
-    """
-    impedance = input_impedances(tmp_path, stack, [DEFAULT], passives.FREQUENCY)[0]
-    model = passives.inductor2(*DEFAULT, stack=stack)
-    closed = model.resistance_dc() * passives.skin_ratio(passives.FREQUENCY, stack.top)
-    assert closed == pytest.approx(3.51, abs=0.01)
-    assert impedance.real == pytest.approx(closed, rel=0.03)
+def test_internal_inductance_at_dc_against_the_slab(stack):
+    """mu0 a^2 l / 3 w t for the slab of depth a, which is mu0 t l / 3 w for the one-face slab."""
+    for geometry in (DEFAULT, DRIVER_SPIRALS[0], (100e-6, 10e-6)):
+        built = model(geometry, stack)
+        metal, ohms, depth = built.metals[0]
+        width = geometry[-1] if len(geometry) == 2 else geometry[0]
+        length = ohms * width / metal.sheet
+        hand = passives.MU_0 * depth ** 2 * length / (3 * width * metal.thickness)
+        assert built.internal_inductance_dc == pytest.approx(hand, rel=1e-6), geometry
+    top = stack.top
+    assert passives.internal_dc(top, top.thickness) * top.sheet * 100 / 10 == pytest.approx(
+        passives.MU_0 * top.thickness * 100e-6 / (3 * 10e-6), rel=1e-9)
 
 
 @pytest.mark.parametrize("geometry", [DEFAULT, (5e-6, 2.1e-6, 40e-6, 1)])
 def test_q_at_28_ghz_against_omega_l_over_r(tmp_path, stack, geometry):
-    """
-    Q of 1.77 and 6.45 from omega L / R. The shunt path at LA takes 1.0 % off
-    the 92 pH coil and 0.06 % off the default one, within the 2 % allowed.
-    """
+    """Q of the series branch in ngspice against omega L / R, with L and R of the Python model."""
+    impedance = series_impedances(tmp_path, stack, [geometry], [passives.FREQUENCY])[(0, 0)]
+    built = passives.inductor2(*geometry, stack=stack)
+    hand = OMEGA * built.total_inductance(passives.FREQUENCY) / built.resistance(passives.FREQUENCY)
+    assert impedance.imag / impedance.real == pytest.approx(hand, rel=0.01)
+
+
+@pytest.mark.parametrize("geometry", [DEFAULT, (5e-6, 2.1e-6, 40e-6, 1)])
+def test_port_q_at_28_ghz_against_python(tmp_path, stack, geometry):
+    """Q at LA with LB and SUB grounded, which holds the shunt path at LA."""
     impedance = input_impedances(tmp_path, stack, [geometry], passives.FREQUENCY)[0]
-    model = passives.inductor2(*geometry, stack=stack)
-    hand = OMEGA * model.inductance / model.resistance(passives.FREQUENCY)
-    assert impedance.imag / impedance.real == pytest.approx(hand, rel=0.02)
+    built = passives.inductor2(*geometry, stack=stack)
+    assert impedance.imag / impedance.real == pytest.approx(built.port_quality(passives.FREQUENCY), rel=0.01)
 
 
 # --------------------------------------------------------------------------
@@ -319,48 +327,103 @@ def test_q_at_28_ghz_against_omega_l_over_r(tmp_path, stack, geometry):
 def test_line_against_grover_and_the_sheet_resistance(tmp_path, stack):
     """
     100 um by 10 um: 10 squares at 11 mOhm give 0.110 ohm, and Grover's bar
-    with w + t = 13 um gives 2e-7 l (ln(200 / 13) + 0.5 + 0.029) = 65.25 pH.
+    with w + t = 13 um gives 2e-7 l (ln(200 / 13) + 0.5 + 0.029) = 65.25 pH,
+    which the line must read at 10 MHz, where the current is still uniform.
     """
     length, width, thickness = 100e-6, 10e-6, stack.top.thickness
     grover = 2e-7 * length * (math.log(2 * length / (width + thickness)) + 0.5 + 0.2235 * (width + thickness) / length)
     assert grover == pytest.approx(65.25e-12, rel=1e-3)
 
     elements = [instance("T", "a 0 0", (length, width)), "I1 0 a dc 1 ac 1"]
-    control = ["op", "let r_dc = v(a)", "print r_dc",
-               f"ac lin 1 {passives.FREQUENCY:g} {passives.FREQUENCY:g}", "let z = v(a)", "print z"]
+    control = ["op", "let r_dc = v(a)", "print r_dc", "ac lin 1 10e6 10e6", "let z = v(a)", "print z"]
     figures = simulate(tmp_path, stack, elements, control)
     assert figures["r_dc"] == pytest.approx(10 * stack.top.sheet, rel=1e-3)
-    assert figures["z"].imag / OMEGA == pytest.approx(grover, rel=0.02)
+    assert figures["z"].imag / (2 * math.pi * 10e6) == pytest.approx(grover, rel=0.02)
 
 
 # --------------------------------------------------------------------------
-# Skin ladder
+# Internal impedance and its ladder
 # --------------------------------------------------------------------------
 
-def test_ladder_follows_the_closed_form(stack):
-    """Worst error from 0.1 to 100 GHz is 1.9 % on both metals, against 10 % allowed."""
-    frequencies = np.logspace(math.log10(passives.BAND[0]), math.log10(passives.BAND[1]), 1001)
+WIDTHS = (2e-6, 5e-6, 10e-6, 30e-6)
+
+
+def test_ladder_follows_the_slab(stack):
+    """R and X within 2 % from 0.01 to 100 GHz at -40, 27 and 85 C, for each form, metal and width."""
+    frequencies = np.logspace(7, 11, 401)
+    worst = (0, "", 0.0)
     for metal in (stack.top, stack.lower):
-        _, error = passives.worst_deviation(frequencies, metal)
-        print(f"{metal.name}: worst ladder error {error:+.4f}")
-        assert abs(error) < 0.10, metal.name
+        for form in set(passives.FORMS.values()):
+            for width in WIDTHS:
+                for temperature in (-40, 27, 85):
+                    depth = form.depth(width, metal.thickness)
+                    found = passives.worst_deviation(frequencies, metal, depth, temperature)
+                    if abs(found[2]) > abs(worst[2]):
+                        worst = found
+    print(f"worst ladder error {worst[2]:+.4f} in {worst[1]} at {worst[0]:.3g} Hz")
+    assert abs(worst[2]) < 0.02
+
+
+def test_slab_at_low_frequency_is_r_dc_and_the_internal_inductance(stack):
+    """x coth x = 1 + j 2u/3 for small u, so R = R_dc and X / omega = mu0 a^2 / 3 rho per ohm."""
+    metal = stack.top
+    ratio = complex(passives.slab_ratio(1e5, metal, metal.thickness))
+    assert ratio.real == pytest.approx(1, abs=1e-6)
+    henry = ratio.imag / (2 * math.pi * 1e5)
+    assert henry == pytest.approx(passives.MU_0 * metal.thickness ** 2 / (3 * metal.resistivity), rel=1e-4)
+
+
+def test_slab_at_high_frequency_has_equal_r_and_x(stack):
+    """Far above f_a the slab is a surface impedance: R = X = R_dc a / delta."""
+    metal = stack.top
+    frequency = 1e4 * metal.skin_frequency
+    ratio = complex(passives.slab_ratio(frequency, metal, metal.thickness))
+    depth = math.sqrt(metal.resistivity / (math.pi * frequency * passives.MU_0))
+    assert ratio.real == pytest.approx(metal.thickness / depth, rel=1e-6)
+    assert ratio.imag == pytest.approx(metal.thickness / depth, rel=1e-6)
+
+
+@pytest.mark.parametrize("frequency", [0.0, -1e9, float("nan"), float("inf")])
+def test_slab_refuses_a_bad_frequency(stack, frequency):
+    with pytest.raises(passives.PassiveError, match="positive, finite"):
+        passives.slab_ratio([1e9, frequency], stack.top, stack.top.thickness)
 
 
 def test_worst_deviation_in_either_order(stack):
-    frequencies = [passives.BAND[0], 5e9, passives.BAND[1]]
-    errors = passives.ladder_ratio(frequencies, stack.top).real / passives.skin_ratio(frequencies, stack.top) - 1
-    assert len(set(np.round(np.abs(errors), 6))) == 3
-    worst = frequencies[int(np.argmax(np.abs(errors)))]
+    metal, depth = stack.top, stack.top.thickness
+    frequencies = [0.01e9, 5e9, 100e9]
+    ladder_z = passives.ladder_ratio(frequencies, metal, depth)
+    slab_z = passives.slab_ratio(frequencies, metal, depth)
+    errors = np.concatenate([ladder_z.real / slab_z.real - 1, ladder_z.imag / slab_z.imag - 1])
+    assert len(set(np.round(np.abs(errors), 10))) == 6
+    index = int(np.argmax(np.abs(errors)))
     for order in (frequencies, frequencies[::-1]):
-        frequency, error = passives.worst_deviation(order, stack.top)
-        assert frequency == worst
-        assert abs(error) == pytest.approx(np.abs(errors).max())
+        frequency, part, error = passives.worst_deviation(order, metal, depth)
+        assert frequency == frequencies[index % 3]
+        assert part == "RX"[index // 3]
+        assert error == pytest.approx(errors[index])
+
+
+def test_worst_deviation_picks_x_over_a_smaller_r_error(stack):
+    """A ladder with its DC inductance doubled is off in X by 100 % at low frequency and little in R."""
+    doubled = tuple((share, corner / 2) for share, corner in passives.LADDER)
+    _, part, error = passives.worst_deviation([0.01e9, 0.1e9], stack.top, stack.top.thickness, ladder=doubled)
+    assert part == "X" and error == pytest.approx(1.0, abs=0.01)
 
 
 def test_stored_ladder_is_the_fit():
     ladder, worst = passives.fit_ladder()
-    assert worst < 0.10
+    assert worst < 0.02
     assert np.array(ladder) == pytest.approx(np.array(passives.LADDER), rel=2e-3)
+
+
+def test_ladder_holds_the_dc_internal_inductance():
+    assert sum(share / corner for share, corner in passives.LADDER) == pytest.approx(2 / 3, rel=1e-6)
+
+
+def test_fit_span_covers_the_corners_and_forms(stack):
+    low, high = passives.fit_span(stack)
+    assert passives.FIT_SPAN[0] <= low and high <= passives.FIT_SPAN[1]
 
 
 def test_fit_picks_the_better_corners_in_either_order():
@@ -375,6 +438,66 @@ def test_fit_picks_the_better_corners_in_either_order():
 def test_fit_without_a_positive_ladder_fails():
     with pytest.raises(passives.PassiveError, match="no corner set"):
         passives.fit_ladder([np.array([1.0, 1.01, 1.02, 1.03, 1.04])])
+
+
+# --------------------------------------------------------------------------
+# SPICE against the closed form
+# --------------------------------------------------------------------------
+
+SLAB_GEOMETRIES = [*DRIVER_SPIRALS, (5e-6, 2.1e-6, 60e-6, 2), (100e-6, 10e-6), (50e-6, 3e-6)]
+
+
+def series_impedances(folder, stack, geometries, frequencies, temperature=27):
+    """Series branch of each model, -1 / Y12: LA driven, LB held at 0 V, SUB grounded."""
+    elements, control = [], [f"option temp={temperature}"]
+    for index, geometry in enumerate(geometries):
+        elements += [instance(index, f"a{index} b{index} 0", geometry),
+                     f"VA{index} a{index} 0 dc 0 ac 1", f"VB{index} b{index} 0 dc 0"]
+    for step, frequency in enumerate(frequencies):
+        control.append(f"ac lin 1 {frequency:g} {frequency:g}")
+        control += [f"let z{index}_{step} = 1/i(vb{index})" for index in range(len(geometries))]
+        control += [f"print z{index}_{step}" for index in range(len(geometries))]
+    figures = simulate(folder, stack, elements, control)
+    return {(index, step): figures[f"z{index}_{step}"] for index in range(len(geometries))
+            for step in range(len(frequencies))}
+
+
+SLAB_FREQUENCIES = (0.01e9, 0.1e9, 1e9, 10e9, 28e9, 100e9)
+
+
+@pytest.mark.parametrize("temperature", [27, -40, 85])
+def test_spice_model_against_the_closed_form(tmp_path, stack, temperature):
+    """R within 2 % and L within 2 % of the external inductance plus the internal one, at six frequencies."""
+    figures = series_impedances(tmp_path, stack, SLAB_GEOMETRIES, SLAB_FREQUENCIES, temperature)
+    for (index, step), impedance in figures.items():
+        geometry, frequency = SLAB_GEOMETRIES[index], SLAB_FREQUENCIES[step]
+        built = model(geometry, stack)
+        errors = passives.model_error(built, frequency, impedance, temperature)
+        print(geometry, f"{frequency:g}", f"R {errors[0]:+.4f}  L {errors[1]:+.4f}")
+        passives.check_model(built, frequency, impedance, temperature)
+
+
+@pytest.mark.parametrize("part", ["R", "L"])
+@pytest.mark.parametrize("scale", [1.0201, 0.9799])
+def test_check_model_fails_just_past_two_percent(stack, part, scale):
+    built = passives.inductor2(*DRIVER_SPIRALS[0], stack=stack)
+    closed = complex(built.slab_impedance(28e9))
+    inside = 1.0199 if scale > 1 else 0.9801
+    for factor, fails in ((inside, False), (scale, True)):
+        impedance = complex(closed.real * factor, closed.imag) if part == "R" else \
+            complex(closed.real, closed.imag * factor)
+        if fails:
+            with pytest.raises(passives.PassiveError, match=f"^{part} at"):
+                passives.check_model(built, 28e9, impedance)
+        else:
+            passives.check_model(built, 28e9, impedance)
+
+
+@pytest.mark.parametrize("impedance", [complex("nan"), complex(0, 1), complex(-1, 1), complex(1, float("inf"))])
+def test_check_model_refuses_a_garbled_figure(stack, impedance):
+    built = passives.inductor2(*DRIVER_SPIRALS[0], stack=stack)
+    with pytest.raises(passives.PassiveError, match="not a lossy inductor"):
+        passives.check_model(built, 28e9, impedance)
 
 
 # --------------------------------------------------------------------------
