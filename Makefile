@@ -176,7 +176,7 @@ twotone-full: driver models build/benches/twotone_full.spice
 	mv build/twotone_full.tmp build/twotone_full.txt
 
 # design sweeps of doc/design.rst, outside CI
-STUDIES  := loadpull cells inductors timing
+STUDIES  := loadpull cells inductors stability timing
 
 study: driver models benches
 	@set -e; for sweep in $(STUDIES); do \

@@ -284,6 +284,26 @@ def loadpull_point(driver, corner, load, admittances, folder):
         return {"error": str(error)}
 
 
+STABILITY_SWEEP = "sp dec 100 0.1e9 100e9 1"
+WIDE_START      = 1e6
+
+
+def one_thread(body):
+    """The deck with ngspice held to one thread, which the sparams bench does not set."""
+    starts = [index for index, line in enumerate(body) if line.strip().lower() == ".control"]
+    if len(starts) != 1:
+        raise StudyError(f"the deck has {len(starts)} '.control' lines, not one, to hold ngspice to one thread")
+    return [*body[:starts[0] + 1], "set num_threads = 1", *body[starts[0] + 1:]]
+
+
+def wide_sweep(body):
+    """The sparams deck with its mu sweep started at WIDE_START instead of 0.1 GHz."""
+    found = [index for index, line in enumerate(body) if line.strip() == STABILITY_SWEEP]
+    if len(found) != 1:
+        raise StudyError(f"the deck has no single '{STABILITY_SWEEP}' line to widen")
+    return [*body[:found[0]], f"sp dec 100 {WIDE_START:g} 100e9 1", *body[found[0] + 1:]]
+
+
 # --------------------------------------------------------------------------
 # Sweeps
 # --------------------------------------------------------------------------
@@ -420,10 +440,27 @@ def timing(driver, folder, jobs):
     return lines
 
 
+def stability(driver, folder, jobs, corners=("tt", "slow", "fast")):
+    tasks = {}
+    for corner in corners:
+        tasks[(corner, "0.1-100GHz")] = lambda corner=corner: figures_of(
+            "sparams", corner, driver, folder / f"{corner}_band", one_thread)
+        tasks[(corner, "1MHz-100GHz")] = lambda corner=corner: figures_of(
+            "sparams", corner, driver, folder / f"{corner}_wide", lambda body: one_thread(wide_sweep(body)))
+    results = parallel(jobs, tasks)
+    names = ("mu_min", "f_mu_min_ghz", "s21_db", "s11_db")
+    lines = ["corner sweep " + " ".join(names)]
+    for key, found in results.items():
+        lines.append(row(" ".join(key), found, names))
+    return lines
+
+
 def row(label, found, names):
     if "error" in found:
         return f"{label} error: {found['error']}"
-    return label + " " + " ".join(f"{found[name].real:.3f}" if name in found else "-" for name in names)
+    formats = {"mu_min": ".4f", "f_mu_min_ghz": ".4g"}
+    return label + " " + " ".join(f"{found[name].real:{formats.get(name, '.3f')}}" if name in found else "-"
+                                  for name in names)
 
 
 def ensure(folder):
@@ -435,7 +472,7 @@ def ensure(folder):
 # Command line
 # --------------------------------------------------------------------------
 
-SWEEPS = {"loadpull": loadpull, "inductors": inductors, "cells": cells, "timing": timing}
+SWEEPS = {"loadpull": loadpull, "inductors": inductors, "cells": cells, "timing": timing, "stability": stability}
 
 
 def main(argv=None):

@@ -279,3 +279,35 @@ def test_table_marks_a_missing_resonance_as_an_error(tmp_path, monkeypatch, magn
         ["XLout1-3", "2", "221.8", "tt"], ["XLout1-3", "2", "221.8", "slow"]]
     assert all((" error: " in line) == failed for line in lines[1:])
     assert all(line.split()[4] == "15.000" for line in lines[1:])
+
+
+# --------------------------------------------------------------------------
+# Stability sweep from 1 MHz
+# --------------------------------------------------------------------------
+
+def test_wide_sweep_changes_the_mu_sweep_only():
+    body = ["* sparams", "sp lin 1 28e9 28e9 1", study.STABILITY_SWEEP, "let mu_min = vecmin(mu)"]
+    assert study.wide_sweep(body) == ["* sparams", "sp lin 1 28e9 28e9 1", "sp dec 100 1e+06 100e9 1",
+                                      "let mu_min = vecmin(mu)"]
+
+
+@pytest.mark.parametrize("body", [["sp dec 100 1e9 100e9 1"], [study.STABILITY_SWEEP] * 2, []])
+def test_wide_sweep_without_one_mu_sweep_fails(body):
+    with pytest.raises(study.StudyError, match="no single"):
+        study.wide_sweep(body)
+
+
+def test_mu_keeps_four_decimals():
+    assert study.row("tt wide", {"mu_min": complex(1.01234, 0), "f_mu_min_ghz": complex(0.001, 0)},
+                     ("mu_min", "f_mu_min_ghz")) == "tt wide 1.0123 0.001"
+
+
+def test_one_thread_goes_after_the_control_line():
+    body = ["* sparams", ".control", "sp lin 1 28e9 28e9 1", ".endc"]
+    assert study.one_thread(body) == ["* sparams", ".control", "set num_threads = 1", "sp lin 1 28e9 28e9 1", ".endc"]
+
+
+@pytest.mark.parametrize("body", [["* sparams", ".endc"], [".control", ".control", ".endc"]])
+def test_one_thread_without_one_control_line_fails(body):
+    with pytest.raises(study.StudyError, match="control"):
+        study.one_thread(body)
