@@ -44,26 +44,26 @@ gnd      ground     0 V                    ground and substrate
 2 Elements
 ----------
 
-The elements of the driver are listed below. Inductances are the model's
-low-frequency value and Q is the model's at 28 GHz, both computed by
-``murpacells.passives``. The capacitances (AC at 1 GHz) and the resistances
-(.op) of single elements on the kit's typical models come from scratch
-ngspice decks that were not kept.
+The elements of the driver are listed below. Inductances and Q are the model's
+at 28 GHz, current sheet and internal inductance together, computed by
+``murpacells.passives`` with the slab model of doc/passives.rst (2026-12-21).
+The capacitances (AC at 1 GHz) and the resistances (.op) of single elements on
+the kit's typical models come from scratch ngspice decks that were not kept.
 
-============================  ====================================  =====================
-Element                       Device                                Value
-============================  ====================================  =====================
-x1 to x6                      hbt_cell_l                            six unit cells
-Rsa, Rsb, Rsc                 rppd w = 11.1 um, l = 0.5 um          18.0 ohm each
-Lin1 to Lin3                  inductor2 w = 5 um, d = 60.1 um       148.6 pH, Q 7.9
-Lout1 to Lout3                inductor2 w = 10 um, d = 124.3 um     309.4 pH, Q 17.9
-Li                            inductor2 w = 5 um, d = 69.3 um       176.2 pH, Q 8.4
-Ci                            cap_cmim 10.9 x 10.9 um               180 fF
-Co                            cap_cmim 8.8 x 8.8 um                 118 fF
-Lo                            inductor2 w = 10 um, d = 86.5 um      201.0 pH, Q 15.5
-xbb, xbv, xbc                 damped_bypass m, l, s                 on iref, vcc and vcas
+============================  ==============================================  =====================
+Element                       Device                                          Value
+============================  ==============================================  =====================
+x1 to x6                      hbt_cell_l                                      six unit cells
+Rsa, Rsb, Rsc                 rppd w = 11.1 um, l = 0.5 um                    18.0 ohm each
+Lin1 to Lin3                  inductor2 w = 5 um, d = 60.1 um                 156.8 pH, Q 20.0
+Lout1 to Lout3                inductor2 w = 10 um, d = 124.3 um               318.6 pH, Q 35.1
+Li                            inductor2 w = 5 um, d = 69.3 um                 185.3 pH, Q 21.3
+Ci                            cap_cmim 10.9 x 10.9 um                         180 fF
+Co                            cap_cmim 8.8 x 8.8 um                           118 fF
+Lo                            inductor2 w = 10 um, d = 86.5 um                207.8 pH, Q 30.5
+xbb, xbv, xbc                 damped_bypass m, l, s                           on iref, vcc and vcas
 Rbb + Cbb, Rbv + Cbv          rppd 10 x (20 x 0.5 um), cap_cmim 4 x 4 units   1.0 ohm, 15.1 pF
-============================  ====================================  =====================
+============================  ==============================================  =====================
 
 Every inductor2 has s = 2.1 um and one turn. The cold ends of the resonators
 need a low impedance at 28 GHz. A damped_bypass shows its damping resistor
@@ -78,9 +78,10 @@ The core (six unit cells and the three segment resistors) was driven in steps
 at 28 GHz from a source matched to its input, with each side resonated by an
 ideal inductor and a resistive load at the collectors. The bias was the
 testbench stand-in with ideal supplies. The output power at 1 dB compression
-is listed below (run: ``murpacells.study loadpull`` of 2026-12-20). The
-load-pull deck feeds vcc and the cascode node from ideal sources at the
-cells, so the bench changes of section 6 do not touch it. The core's output is
+is listed below (run: ``murpacells.study loadpull`` of 2026-12-21, the same
+figures as on 2026-12-20). The load-pull deck feeds vcc and the cascode node
+from ideal sources at the cells and resonates the core with ideal inductors,
+so neither the bench changes of section 6 nor the inductor model touch it. The core's output is
 168 ohm in parallel with 160 fF at tt and 184 ohm with 169 fF at slow.
 
 ==========  =====================  =====================
@@ -98,13 +99,14 @@ The best OP1dB at slow lies between 40 and 48 ohm, and the output pi presents
 (2 dBm) because the self-heating temperature of one Q1 in the kit's VBIC model
 went to NaN, so that load gives no figure.
 
-The driver reaches 2.0 dB (tt) and 2.4 dB (slow) less OP1dB than the core
-into 48 ohm (section 7 against the table above). The output
-network loses 1.1 dB into 50 ohm at 28 GHz (an AC run of the output network
-alone, in a scratch deck that was not kept; the inductor2 model puts 5.5 times
-R_dc into R at 28 GHz). The rest is not explained yet, and the harmonic loads
-are the first suspect, because the load-pull terminates every harmonic in the
-resistor while the pi does not.
+The driver reaches 1.4 dB (tt) and 1.9 dB (slow) less OP1dB than the core
+into 48 ohm (section 7 against the table above). With the earlier inductor
+model, which put 5.5 times R_dc into R at 28 GHz, the output network lost
+1.1 dB into 50 ohm (an AC run of the output network alone, in a scratch deck
+that was not kept), and the gap was 2.0 and 2.4 dB. The loss of the output
+network with the slab model has not been run. The harmonic loads are the
+first suspect for the rest, because the load-pull terminates every harmonic
+in the resistor while the pi does not.
 
 4 Unit-cell count
 -----------------
@@ -115,20 +117,20 @@ that were not kept, with the four cells matched to 40 and 48 ohm) gave 11.5 dBm
 at slow with 9 mA for each cell and 13.9 dBm with 12 mA, so four cells miss
 the 1 dB margin. With six cells at 8 mA each (stand-in current) and the match
 above, the driver gives the figures below (run: ``murpacells.study cells`` of
-2026-12-21, the CI compression bench of section 6). The smaller counts keep
-the six-cell match and only drop cells.
+2026-12-21 with the slab model, the CI compression bench of section 6). The
+smaller counts keep the six-cell match and only drop cells.
 
 =======  =====================  =====================  =====================
 Cells    OP1dB at tt            OP1dB at slow          Gain at slow
 =======  =====================  =====================  =====================
-6        16.9 dBm               14.6 dBm               15.3 dB
-4        13.9 dBm               10.9 dBm               12.8 dB
-3        11.3 dBm               8.3 dBm                10.7 dB
-2        7.5 dBm                4.6 dBm                6.2 dB
+6        17.4 dBm               15.2 dBm               17.2 dB
+4        14.6 dBm               11.5 dBm               14.7 dB
+3        12.0 dBm               8.9 dBm                12.6 dB
+2        8.3 dBm                5.3 dBm                8.0 dB
 =======  =====================  =====================  =====================
 
-Six cells leave 1.6 dB of margin at slow. The planted fault array_shrunk
-drops segment c (six cells to four), which takes OP1dB at slow to 10.9 dBm,
+Six cells leave 2.2 dB of margin at slow. The planted fault array_shrunk
+drops segment c (six cells to four), which takes OP1dB at slow to 11.5 dBm,
 under the row. The core draws 43.5 mA at tt from vcc with the stand-in bias
 (.op of the sparams bench circuit in a scratch deck that was not kept).
 
@@ -140,39 +142,49 @@ the diameter found from the current-sheet expression. The two resonator
 designs were resized in all three segments at once, and Li and Lo alone. The
 resonance is taken as the frequency of the largest S21 in a linear sweep from
 10 to 60 GHz in 0.1 GHz steps, added to the sparams bench (run:
-``murpacells.study inductors`` of 2026-12-21, which also holds fast and the
-factors that the table leaves out). The table lists S21 at 28 GHz and the
-resonance at tt and slow.
+``murpacells.study inductors`` of 2026-12-21 with the slab model, which also
+holds fast and the factors that the table leaves out). The table lists S21 at
+28 GHz and the resonance at tt and slow.
 
 ==========  ======  ==========  ==========  ============  ============  ==========
 Inductor    Factor  S21 tt      S21 slow    Peak tt       Peak slow     S11 slow
 ==========  ======  ==========  ==========  ============  ============  ==========
-design      1       19.3 dB     15.4 dB     27.4 GHz      26.3 GHz      -21.1 dB
-Lout1 to 3  0.5     11.4 dB     9.1 dB      37.4 GHz      35.5 GHz      -16.9 dB
-Lout1 to 3  0.7     16.3 dB     13.3 dB     32.0 GHz      30.6 GHz      -18.7 dB
-Lout1 to 3  1.4     18.1 dB     14.4 dB     24.0 GHz      23.2 GHz      -19.2 dB
-Lout1 to 3  2       16.2 dB     12.9 dB     21.3 GHz      20.5 GHz      -17.8 dB
-Lin1 to 3   0.5     14.0 dB     10.8 dB     30.0 GHz      28.5 GHz      -8.2 dB
-Lin1 to 3   2       19.5 dB     16.1 dB     27.0 GHz      25.8 GHz      -12.5 dB
-Li          0.5     16.3 dB     12.9 dB     28.5 GHz      28.4 GHz      -5.8 dB
-Li          2       19.1 dB     15.0 dB     27.3 GHz      26.1 GHz      -6.9 dB
-Lo          2       19.0 dB     15.5 dB     30.5 GHz      29.7 GHz      -20.5 dB
+design      1       21.2 dB     17.2 dB     26.3 GHz      25.3 GHz      -19.8 dB
+Lout1 to 3  0.5     13.8 dB     11.4 dB     35.8 GHz      33.8 GHz      -15.0 dB
+Lout1 to 3  0.7     18.7 dB     15.6 dB     30.7 GHz      29.2 GHz      -17.3 dB
+Lout1 to 3  1.4     19.8 dB     16.0 dB     23.1 GHz      22.3 GHz      -17.3 dB
+Lout1 to 3  2       17.8 dB     14.5 dB     20.4 GHz      19.6 GHz      -15.9 dB
+Lin1 to 3   0.5     16.3 dB     12.9 dB     28.6 GHz      27.1 GHz      -5.5 dB
+Lin1 to 3   2       21.0 dB     17.6 dB     26.1 GHz      25.0 GHz      -10.4 dB
+Li          0.5     19.0 dB     15.5 dB     26.6 GHz      26.2 GHz      -5.9 dB
+Li          2       20.8 dB     16.5 dB     26.5 GHz      25.4 GHz      -7.2 dB
+Lo          2       21.1 dB     17.5 dB     29.1 GHz      28.3 GHz      -19.4 dB
 ==========  ======  ==========  ==========  ============  ============  ==========
 
 The output resonators set the band. Halving Lout1 to Lout3 (d = 69.3 um)
-moves the peak to 37.4 GHz at tt and 35.5 GHz at slow and takes S21 at slow
-to 9.1 dB, the only case under the 10 dB row. Lout at 2 moves the peak as far
-down but leaves 12.9 dB, and halving Lin1 to Lin3 leaves 10.8 dB. No size of
-Li or Lo from 0.5 to 2 takes S21 at slow under 12.8 dB, and Lo cannot be
-halved, because its diameter would fall under the PCell's least diameter.
-Halving Li takes S11 to -5.8 dB at slow, which the s11 row would catch. The
-design itself peaks 0.6 GHz (tt) and 1.7 GHz (slow) below 28 GHz. At Lout
-0.5 the S21 curve is flat within 0.3 dB from 32.5 to 40 GHz at slow, so the
-peak frequency of that case is coarse.
+moves the peak to 35.8 GHz at tt and 33.8 GHz at slow and takes S21 at slow
+to 11.4 dB, the lowest of every case but still above the 10 dB row. Lout at
+2 moves the peak as far down and leaves 14.5 dB, and halving Lin1 to Lin3
+leaves 12.9 dB. No size of Li or Lo from 0.5 to 2 takes S21 at slow under
+15.5 dB, and Lo cannot be halved, because its diameter would fall under the
+PCell's least diameter. Halving Li takes S11 to -5.9 dB at slow, which the
+s11 row would catch.
 
-The planted fault inductor_size halves Lout1 to Lout3. ``signoff run
-signoff/driver.toml -D spacing=ci`` of 2026-12-21 reports it caught by the
-s21 row on the schematic (9.09 dB at slow).
+The slab model of doc/passives.rst adds 3 to 5 % of internal inductance to
+every spiral at 28 GHz, and the spirals' Q there, 7.9 to 17.9 with the earlier
+model, is now 20.0 to 35.1. The design then peaks 1.7 GHz (tt) and 2.7 GHz
+(slow) below 28 GHz, against 0.6 and 1.7 GHz with the earlier model. Resizing
+each spiral to its earlier inductance at 28 GHz (Li 66.4, Lin 57.4, Lout 121.3
+and Lo 84.1 um) moved the peak only to 26.7 GHz at tt in a trial run of the
+same sweep (not kept), so the resonators were left as they are. Re-centring the band is
+an open point (section 8).
+
+The planted fault inductor_size halves Lout1 to Lout3. With the earlier
+model signoff reported it caught by the s21 row on the schematic (9.09 dB at
+slow). With the slab model it gives 11.4 dB at slow, so ``signoff run
+signoff/driver.toml -D spacing=ci`` of 2026-12-21 reports that it cannot
+catch it while spec:s21 has no extracted netlist, and the fault stands in
+signoff/pending.
 
 6 Bench method and time
 -----------------------
@@ -195,8 +207,8 @@ The DC power of PAE is taken at each source's own terminal: v(vcc_feed) with
 the vcc source's current, v(vcas_feed) with the cascode source's, and the
 bias stand-in's node with its sense source's, each with its sign. Each bench
 prints ``vcc_sag_mv``, the fall of the mean on-chip vcc from its first level
-to its last. In the run of section 7 it is 1.7 to 4.3 mV over the compression
-levels and 4.9 to 9.1 mV over the efficiency levels, which is the rise of the
+to its last. In the run of section 7 it is 2.2 to 5.1 mV over the compression
+levels and 5.5 to 9.7 mV over the efficiency levels, which is the rise of the
 supply current through the bond wire's 0.1 ohm.
 
 6.2 Output samples
@@ -218,13 +230,22 @@ interpolation does not move a mean.
 6.3 Levels
 ~~~~~~~~~~
 
-The compression bench holds a reference 15 dB below the nominal input 1 dB
-point (-1.5 dBm at tt) and then 2 dB steps from 6 dB below to 4 dB above it.
-The 1 dB point lies between -5.5 and -3.5 dBm at fast and between -1.5 and
-0.5 dBm at slow, so every corner has a step below and above it. The
-efficiency bench continues these levels in 1 dB steps to 10.5 dBm and prints
+The compression bench holds a reference at -16.5 dBm and then 2 dB steps from
+-7.5 to 2.5 dBm. The steps were placed 6 dB below to 4 dB above the input
+1 dB point of tt with the earlier inductor model (-1.5 dBm). With the slab
+model the input 1 dB point is -2.8 dBm at tt, -1.0 dBm at slow and -6.8 dBm
+at fast (section 7), so every corner still has a step below and above it,
+and the reference lies 10 dB below the 1 dB point at fast. The efficiency
+bench continues these levels in 1 dB steps to 10.5 dBm and prints
 ``pae_peak_pct`` only when the highest PAE lies between its first and last
-level. The devices bench holds 1 dB steps from -7.5 to 4.5 dBm, as before.
+level. The devices bench holds 1 dB steps from -7.5 to 4.5 dBm, which ends
+5.5 dB past the 1 dB point at slow.
+
+The two-tone levels run from -11 to 0 dBm. The drive at which IMD3 reaches
+-25 dBc lies at -5.7 dBm at tt, -2.1 dBm at slow and -10.7 dBm at fast, so
+fast sits 0.3 dB above the lowest level. A further rise of the gain at fast
+would take it out of the range, where the bench reports an error rather than
+a figure.
 
 6.4 Time step
 ~~~~~~~~~~~~~
@@ -232,122 +253,154 @@ level. The devices bench holds 1 dB steps from -7.5 to 4.5 dBm, as before.
 ngspice steps at most half the output grid (0.89 ps). The table lists the
 figures at tt with the step at the full grid, at half and at a quarter, and
 the wall time of one run on one ngspice thread with two other runs beside it
-on this 8-core machine (run: ``murpacells.study timing`` of 2026-12-21).
+on this 8-core machine (run: ``murpacells.study timing`` of 2026-12-21 with
+the slab model of the inductor).
 
 ==========================  ========  ========  =========================
 Run at tt                   Step      Time      Figure
 ==========================  ========  ========  =========================
-compression, 2 dB steps     1.79 ps   16.9 s    OP1dB 16.988 dBm
-compression, 2 dB steps     0.89 ps   25.3 s    OP1dB 16.934 dBm
-compression, 2 dB steps     0.45 ps   47.8 s    OP1dB 16.913 dBm
-compression, 1 dB steps     0.89 ps   46.6 s    OP1dB 16.955 dBm
-efficiency                  1.79 ps   46.7 s    peak PAE 29.12 %
-efficiency                  0.89 ps   71.7 s    peak PAE 28.31 %
-efficiency                  0.45 ps   121.1 s   peak PAE 28.26 %
-two-tone, 1 GHz             1.79 ps   31.1 s    p2t 14.367 dBm
-two-tone, 1 GHz             0.89 ps   57.0 s    p2t 14.273 dBm
-two-tone, 1 GHz             0.45 ps   96.0 s    p2t 14.262 dBm
+compression, 2 dB steps     1.79 ps   39.3 s    OP1dB 17.459 dBm
+compression, 2 dB steps     0.89 ps   65.6 s    OP1dB 17.420 dBm
+compression, 2 dB steps     0.45 ps   138.9 s   OP1dB 17.392 dBm
+compression, 1 dB steps     0.89 ps   121.9 s   OP1dB 17.498 dBm
+efficiency                  1.79 ps   118.3 s   peak PAE 33.17 %
+efficiency                  0.89 ps   135.1 s   peak PAE 32.57 %
+efficiency                  0.45 ps   261.6 s   peak PAE 32.58 %
+two-tone, 1 GHz             1.79 ps   70.4 s    p2t 14.917 dBm
+two-tone, 1 GHz             0.89 ps   137.1 s   p2t 14.831 dBm
+two-tone, 1 GHz             0.45 ps   205.3 s   p2t 14.822 dBm
 ==========================  ========  ========  =========================
 
-At the full grid OP1dB reads 0.054 dB and p2t 0.094 dB above the half step,
-which misses the 0.05 dB that would allow the coarser step, and peak PAE reads
-0.8 points high. At half the grid the quarter step moves OP1dB by 0.021 dB,
-p2t by 0.011 dB and peak PAE by 0.04 points, so the benches use 0.89 ps. The
-first study of 2026-12-20 had found the full grid within 0.045 dB, because
-the linear interpolation of section 6.2 read low by about as much as the
-coarse step read high. The 2 dB steps move OP1dB by 0.021 dB at tt and by
-0.026 dB at slow against 1 dB steps (14.618 against 14.644 dBm).
+At the full grid OP1dB reads 0.039 dB and p2t 0.086 dB above the half step,
+and peak PAE 0.6 points high, so p2t still misses the 0.05 dB that would
+allow the coarser step. At half the grid the quarter step moves OP1dB by
+0.028 dB, p2t by 0.009 dB and peak PAE by 0.004 points, so the benches keep
+0.89 ps. The first study of 2026-12-20 had found the full grid within
+0.045 dB, because the linear interpolation of section 6.2 read low by about
+as much as the coarse step read high. The 2 dB steps read OP1dB 0.078 dB
+under 1 dB steps at tt and 0.046 dB under them at slow (15.159 against
+15.205 dBm), against 0.021 and 0.026 dB with the earlier model.
 
-One compression run takes 25 s and one efficiency run 72 s at tt. The CI
-budget of the architecture, section 10, assumed 40 s for one compression run
-on the extracted driver, and the schematic takes less than that even at the
-finer step. The same bench took 38.5 s at 1.79 ps on 2026-12-20 with the 1 uH
-feed and 16.9 s here, and what made that difference was not measured. The
-whole driver
-configuration, with 40 samples each of sparams and compression and the
-sparams, compression, efficiency, devices and two-tone benches at three
-corners, took 36.9 CPU minutes (5 minutes 31 seconds on eight cores) in the
-run of section 7. A clean clone of commit 8949206 ran ``.ci/run`` in 24 min
-9 s pinned to two cores (``taskset -c 4,5``, with two other runs of it on
-other cores), of which the unit tests took 4 min 23 s and the driver's spec
-check 14 min 36 s. The architecture, section 10, records 31 min 43 s for
-the tree before these bench changes, with 17 min 23 s for the driver's spec.
+One compression run takes 66 s and one efficiency run 135 s at tt. These
+times are not comparable with the earlier ones. The same compression deck
+with the earlier inductor model took 25.3 s in the first timing run of
+2026-12-21 and 53.5 s in a later run, after the machine had been restarted,
+beside the same deck with the slab model (62.8 s). The machine therefore ran
+at about half its earlier speed, and the slab model's ladder adds about 17 %.
+The CI budget of the architecture, section 10, assumed 40 s for one
+compression run on the extracted driver, which the schematic now exceeds on
+this machine. Before the restart the whole driver configuration, with 40
+samples each of sparams and compression and the sparams, compression,
+efficiency, devices and two-tone benches at three corners, took 36.9 CPU
+minutes (5 minutes 31 seconds on eight cores), and a clean clone of commit
+8949206 ran ``.ci/run`` in 24 min 9 s pinned to two cores (``taskset -c
+4,5``, with two other runs of it on other cores), of which the unit tests
+took 4 min 23 s and the driver's spec check 14 min 36 s. The architecture,
+section 10, records 31 min 43 s for the tree before these bench changes,
+with 17 min 23 s for the driver's spec.
 
 The two-tone levels span 11 dB, not the 6 dB first planned, because the drive
-at which IMD3 reaches -25 dBc lies at -4.3 dBm at tt, -0.7 dBm at slow and
--9.1 dBm at fast (section 7).
+at which IMD3 reaches -25 dBc spreads over 8.6 dB between the corners
+(section 6.3).
 
 7 Figures at the corners
 ------------------------
 
 The figures of ``signoff run signoff/driver.toml -D spacing=ci`` on the
-schematic (run of 2026-12-21, report in ``build/signoff/driver-ci/``) are
-listed below. Every binding row that has a bench is met on the schematic at
-every corner. The rows hold on the extracted netlist only once a layout
-exists, so signoff reports each of them as open.
+schematic with the slab model of the inductor (run of 2026-12-21, report in
+``build/signoff/driver-ci/``) are listed below. Every binding row that has a
+bench is met on the schematic at every corner. The rows hold on the extracted
+netlist only once a layout exists, so signoff reports each of them as open.
+The s11 and mu figures at tt and fast, which the report lists only as the
+worst, are from ``murpacells.study stability`` of the same day.
 
 ==========================  ==========  ==========  ==========  ==============
 Row (limit)                 tt          slow        fast        Mismatch, 40
 ==========================  ==========  ==========  ==========  ==============
-s21 (at least 10 dB)        19.27       15.36       23.54       18.76 least
-s11 (at most -10 dB)        -38.26      -21.12      -23.07
-mu (at least 1.001)         1.0197      1.0237      1.0151
-op1db (at least 13 dBm)     16.93       14.62       17.60       16.33 least
-p2t at 1 GHz (10 dBm)       14.27       13.45       14.25
-pae_peak (stretch, 30 %)    28.31       26.49       27.13
-pae_2t (stretch, 15 %)      14.18       13.70       12.43
-vce_peak (stretch, 3.8 V)   5.72        4.10        7.65
+s21 (at least 10 dB)        21.23       17.23       25.66       20.67 least
+s11 (at most -10 dB)        -42.69      -19.75      -20.84
+mu (at least 1.001)         1.0168      1.0205      1.0125
+op1db (at least 13 dBm)     17.42       15.16       18.02       16.83 least
+p2t at 1 GHz (10 dBm)       14.83       13.92       14.78
+pae_peak (stretch, 30 %)    32.57       30.97       31.18
+pae_2t (stretch, 15 %)      16.30       15.59       14.26
+vce_peak (stretch, 3.8 V)   5.96        4.31        7.85
 ==========================  ==========  ==========  ==========  ==============
 
-The least mu falls at 0.1 GHz, the lower end of the sweep, at every corner.
-The rows iq and iq_mc have no bench until the bias cell exists. The side
-figures of the same run are listed below.
+The rows iq and iq_mc have no bench until the bias cell exists. The least mu
+falls at 0.1 GHz, the lower end of the sweep, at every corner. The sparams
+deck with its sweep started at 1 MHz gives the figures below (run:
+``murpacells.study stability`` of 2026-12-21), beside those of the earlier
+inductor model, whose ladder carried up to ten times the slab's internal
+inductance at low frequency (design review finding 24).
+
+===========  ==============  ==============  ==============  ==============
+Corner       0.1 to 100 GHz  1 MHz to 100    Earlier model,  Earlier model,
+                             GHz             from 0.1 GHz    from 1 MHz
+===========  ==============  ==============  ==============  ==============
+tt           1.0168          1.0168          1.0197          1.0168
+slow         1.0205          1.0205          1.0237          1.0205
+fast         1.0125          1.0125          1.0151          1.0125
+===========  ==============  ==============  ==============  ==============
+
+With the slab model mu is flat from 1 MHz to 0.1 GHz, and its least over the
+specification's sweep is the least from 1 MHz. The earlier model read mu - 1
+17 to 21 % high at 0.1 GHz. The side figures of the signoff run are listed
+below.
 
 ==========================  ==========  ==========  ==========
 Figure                      tt          slow        fast
 ==========================  ==========  ==========  ==========
-gain at the reference       19.27 dB    15.33 dB    23.64 dB
-PAE at the 1 dB point       22.99 %     17.17 %     22.89 %
-peak PAE at its drive       4.5 dBm     8.5 dBm     0.5 dBm
-psat (largest output)       20.41 dBm   19.34 dBm   20.76 dBm
-Q1 VCE peak                 1.54 V      1.41 V      1.77 V
-Q2 VCE peak                 5.72 V      4.10 V      7.65 V
-cascode shift               0.04 mV     0.01 mV     0.09 mV
+gain at the reference       21.22 dB    17.19 dB    25.78 dB
+input 1 dB point            -2.80 dBm   -1.03 dBm   -6.75 dBm
+PAE at the 1 dB point       26.21 %     19.80 %     25.98 %
+peak PAE at its drive       3.5 dBm     7.5 dBm     0.5 dBm
+psat (largest output)       21.05 dBm   20.13 dBm   21.28 dBm
+Q1 VCE peak                 1.63 V      1.46 V      1.89 V
+Q2 VCE peak                 5.96 V      4.31 V      7.85 V
+cascode shift               0.04 mV     0.01 mV     0.13 mV
 ==========================  ==========  ==========  ==========
 
-The devices bench drives 1 dB steps to 4.5 dBm, which is 5 dB past the 1 dB
-point at tt. vce_peak_v is the highest instantaneous VCE of the twelve HBTs,
-and each HBT's own peak is printed beside it. Q2 exceeds the 3.8 V of the
-stretch row at every corner, and Q1 exceeds the 1.4 V that the project row
-q1_vce_peak will allow. The cascode node is held by an ideal source through
-the bond wire here, so the small shift says nothing yet about the regulator.
+The devices bench drives 1 dB steps to 4.5 dBm, which is 7.3 dB past the 1 dB
+point at tt and 5.5 dB past it at slow. vce_peak_v is the highest
+instantaneous VCE of the twelve HBTs, and each HBT's own peak is printed
+beside it. Q2 exceeds the 3.8 V of the stretch row at every corner, and Q1
+exceeds the 1.4 V that the project row q1_vce_peak will allow. The cascode
+node is held by an ideal source through the bond wire here, so the small shift
+says nothing yet about the regulator.
 
 The 100 MHz two-tone run (``make twotone-full``, 0.5 dB steps over 11 dB,
-27 ns dwell and 20 ns window, runs of 2026-12-21, about 7 minutes each on one
-thread) gives the figures below, beside the 1 GHz ones of the table above.
+27 ns dwell and 20 ns window, runs of 2026-12-21 with the slab model, about
+15 minutes each on one thread) gives the figures below, beside the 1 GHz ones
+of the table above.
 
 ========  =====================  =====================  =====================
 Corner    p2t at 100 MHz         p2t at 1 GHz           pae_2t at 100 MHz
 ========  =====================  =====================  =====================
-tt        14.60 dBm              14.27 dBm              15.1 %
-slow      13.44 dBm              13.45 dBm              13.6 %
-fast      14.66 dBm              14.25 dBm              13.5 %
+tt        15.13 dBm              14.83 dBm              17.2 %
+slow      13.97 dBm              13.92 dBm              15.7 %
+fast      15.14 dBm              14.78 dBm              15.3 %
 ========  =====================  =====================  =====================
 
-At 100 MHz p2t is 0.0 to 0.4 dB higher than at 1 GHz, not lower as the
-thermal ripple of finding 11 of the design review would make it on its own.
-This run is on the schematic only.
+At 100 MHz p2t is 0.05 to 0.36 dB higher than at 1 GHz, not lower as the
+thermal ripple of finding 11 of the design review would make it on its own,
+and pae_2t meets its stretch row at every corner, where the 1 GHz run misses
+it at fast. This run is on the schematic only.
 
 8 Open points
 -------------
 
 - The bias cell and the cascode regulator are stand-ins in the testbenches,
-  so iq, iq_mc and the cascode shift are not held yet. Q1 reaches 1.77 V of
+  so iq, iq_mc and the cascode shift are not held yet. Q1 reaches 1.89 V of
   VCE at fast under the devices drive with an ideal cascode node, above the
   1.4 V that its row will hold.
-- PAE misses both stretch rows (26.5 % peak at slow against 30 %, and
-  12.4 % at IMD3 = -25 dBc at fast against 15 %).
+- pae_2t misses its stretch row at fast in the 1 GHz run of CI (14.3 % at
+  IMD3 = -25 dBc against 15 %), and meets it at 100 MHz (15.3 %). Peak PAE
+  meets its stretch row at every corner with the slab model.
+- The band peaks 1.7 GHz (tt) and 2.7 GHz (slow) below 28 GHz with the slab
+  model, and the resonators have not been re-centred for it.
+- The two-tone drive at fast lies 0.3 dB above the lowest level of the bench.
 - The 100 MHz two-tone run has been made on the schematic only.
 - No layout exists, so no row is held on an extracted netlist.
-- The driver loses 2.0 to 2.4 dB of OP1dB against the core's load-pull, of
-  which 1.1 dB is the output network.
+- The driver loses 1.4 to 1.9 dB of OP1dB against the core's load-pull. The
+  output network's share with the slab model has not been run.

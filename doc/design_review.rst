@@ -76,7 +76,7 @@ in the table below.
      - fails named acceptance items
      - The factor of each fault comes from a sweep in the study and is stated in its patch. The load line is set by load-pull and never chosen to make a fault fail (1.7, 7.3).
      - s21 sweep against the inductor factor, op1db sweep against the UC count, then ``signoff run`` with each fault
-     - covered on the schematic. The s21 sweep against the inductor factor and the op1db sweep against the UC count are in doc/design.rst sections 4 and 5. array_shrunk (six UCs to four, 10.9 dBm at slow in ``murpacells.study cells`` of 2026-12-21) is caught by spec:op1db in signoff. inductor_size halves the output resonator Lout1 to Lout3 in every segment, which moves the S21 peak to 35.5 GHz and S21 to 9.09 dB at slow (``murpacells.study inductors`` of 2026-12-21). signoff cannot judge it until spec:s21 is held on an extracted netlist, so it stands in signoff/pending with that figure.
+     - covered on the schematic. The s21 sweep against the inductor factor and the op1db sweep against the UC count are in doc/design.rst sections 4 and 5. array_shrunk (six UCs to four, 11.5 dBm at slow in ``murpacells.study cells`` of 2026-12-21 with the slab model of the inductor) is caught by spec:op1db in signoff. inductor_size halves the output resonator Lout1 to Lout3 in every segment, which moves the S21 peak to 33.8 GHz and S21 to 11.4 dB at slow (``murpacells.study inductors`` of 2026-12-21 with the slab model; 9.09 dB with the earlier model, which signoff reported caught). signoff cannot judge it until spec:s21 is held on an extracted netlist, so it stands in signoff/pending with that figure.
    * - 7
      - Inner-net probes void binding figures
      - kpex names a net only from a layout label, and signoff renames nothing inside the project's own extraction. Printing a missing node is an ngspice error that voids the whole run, so op1db would be lost together with the per-HBT vce_peak figures.
@@ -167,7 +167,7 @@ listed in the table below.
      - The skin ladder cannot follow the complex slab impedance, and the one-face assumption is unchecked
      - The stated term is the complex one-face slab impedance, checked by a numpy filament solve at 0.1, 1 and 28 GHz (5.1).
      - the model's test against the closed form at six frequencies and against the filament solve
-     - not built yet
+     - covered. ``python3 -m murpacells.filament --table`` (run of 2026-12-21, doc/passives.rst section 2) put the one-face R at 28 GHz 1.9 to 2.4 times over the filament solve for w = 5 and 10 um, isolated and over the shield. The model now takes the slab's depth from the solve, 1.36 times w t / (2 (w + t)) for spirals and 1.39 times for lines, and tests/test_filament.py holds both to the solve within 2 %. tests/test_passives.py holds the ngspice model to the closed form at 0.01, 0.1, 1, 10, 28 and 100 GHz and at -40, 27 and 85 C (worst 0.62 % in R and 0.02 % in L), with a figure 2.01 % off that must fail. The solve itself is held to R_dc and Grover's bar at 1 MHz.
 
 4 Second computations of the driver on its schematic
 ----------------------------------------------------
@@ -199,7 +199,7 @@ three faults below were found.
      - The inductor model's low-frequency inductance is ten times too large
      - The ladder is fitted to the complex internal impedance, and mu is recorded from 1 MHz (5.1).
      - the model's test at 0.01 to 100 GHz
-     - not built yet
+     - covered. The ladder is fitted to R and X of the slab together, with its DC inductance held to the slab's (worst 0.63 % over 0.01 to 100 GHz at -40 to 85 C). Li (w 5 um, d 69.3 um) now reads 190.0 pH at 0.01 and 0.1 GHz, 176.2 pH of current sheet and 13.8 pH inside the trace. ``murpacells.study stability`` of 2026-12-21 gives the least mu as 1.0168, 1.0205 and 1.0125 at tt, slow and fast, the same from 1 MHz as from 0.1 GHz, where the earlier model gave 1.0197, 1.0237 and 1.0151 from 0.1 GHz (doc/design.rst section 7).
 
 5 Upkeep
 --------

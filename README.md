@@ -55,13 +55,13 @@ The generators also draw every other size they accept. hbt_cell takes every emit
 
 signoff's lvs refuses guard_ring, ground_shield and topmetal_line, whose schematics hold no device, and signoff can't extract a line whose two ports are one net. It holds the project's extraction of inductor_m and inductor_l to half of Magic's wiring capacitance, which counts the spiral that the inductor2 model already carries. Each of these stands in signoff/pending as a 'tool:' row, so `signoff run signoff/primitives.toml` ends in SIGNOFF OPEN. `make check-nets` stands in for the lvs of the cells with no device.
 
-The inductor cells are simulated with the project's lumped inductor2 model (`build/models/passives.lib`, doc/passives.rst) on the netlist that `murpacells.extract` writes with klayout-pex (doc/extraction.rst). kpex runs in its own Python 3.12 venv, `build/venv-kpex`, which `.ci/run` creates with `make kpex`.
+The inductor cells are simulated with the project's lumped inductor2 model (`build/models/passives.lib`, doc/passives.rst), whose skin term is checked against a filament solve of the trace's cross-section (`python3 -m murpacells.filament --table`), on the netlist that `murpacells.extract` writes with klayout-pex (doc/extraction.rst). kpex runs in its own Python 3.12 venv, `build/venv-kpex`, which `.ci/run` creates with `make kpex`.
 
 ## 4 Driver stage
 
 The 28 GHz driver is drawn in `xschem/driver.sch`: six hbt_cell_l unit cells in three segments, shunt resonators of inductor2 at each segment's input and output, and an L-C-L pi match at each side. `make driver` writes its schematic netlist, `build/netlists/driver.spice`. The bias cell is not built yet, so the driver has a temporary vcas pin and its iref pin carries the base-bias node, and the testbenches feed both from stand-ins through the bond-wire model. doc/design.rst holds the design study and the figures at the corners.
 
-The benches are `xschem/tb/sparams.sch`, `compression.sch`, `efficiency.sch`, `devices.sch` and `twotone.sch`. The stepped-drive benches feed the chip through a 1 nH supply feed that settles within one drive level, count the DC power of every source at its own terminal, and print the sag of the on-chip vcc. Peak PAE comes from the efficiency bench, which continues the compression levels past the PAE maximum and runs at the three corners only. The two-tone testbench is converted once for each spacing, `build/benches/twotone_ci.spice` at 1 GHz and `twotone_full.spice` at 100 MHz. A plain `signoff run signoff/driver.toml` runs the 100 MHz deck, and CI passes `-D spacing=ci`. `make twotone-full` runs the 100 MHz bench on the schematic at each corner, and `make study` runs the design sweeps of doc/design.rst (neither is part of CI). No layout exists yet, so signoff holds the driver's rows on the schematic and reports them as open.
+The benches are `xschem/tb/sparams.sch`, `compression.sch`, `efficiency.sch`, `devices.sch` and `twotone.sch`. The stepped-drive benches feed the chip through a 1 nH supply feed that settles within one drive level, count the DC power of every source at its own terminal, and print the sag of the on-chip vcc. Peak PAE comes from the efficiency bench, which continues the compression levels past the PAE maximum and runs at the three corners only. The two-tone testbench is converted once for each spacing, `build/benches/twotone_ci.spice` at 1 GHz and `twotone_full.spice` at 100 MHz. A plain `signoff run signoff/driver.toml` runs the 100 MHz deck, and CI passes `-D spacing=ci`. `make twotone-full` runs the 100 MHz bench on the schematic at each corner, and `make study` runs the design sweeps of doc/design.rst, among them mu from 1 MHz (`python3 -m murpacells.study stability`); neither is part of CI. No layout exists yet, so signoff holds the driver's rows on the schematic and reports them as open.
 
 ## 5 Repository
 
@@ -69,7 +69,7 @@ The repository is laid out as follows.
 
 | Path          | Contents                                                        |
 |---------------|-----------------------------------------------------------------|
-| murpacells/   | the library: kit paths, layout generators, bench converter, passive models, extraction, layout checks, the ring figure, RF figures from waveforms (rf.spectrum), the driver's schematic netlister and its design sweeps (study) |
+| murpacells/   | the library: kit paths, layout generators, bench converter, passive models and their filament solve, extraction, layout checks, the ring figure, RF figures from waveforms (rf.spectrum), the driver's schematic netlister and its design sweeps (study) |
 | xschem/       | symbols and testbenches (tb/)                                    |
 | cace/         | CACE datasheets                                                  |
 | signoff/      | signoff configurations, the locked limits and the pending list  |
