@@ -249,7 +249,13 @@ Q at 28 GHz of the default, ngspice against Python    8.0745           8.0745
 100 x 10 um line, R_dc against the sheet              0.1100 ohm       0.1100 ohm
 Filament solve at 1 MHz, L against Grover             65.34 pH         65.25 pH
 Filament solve at 1 MHz, R against the sheet          0.1100 ohm       0.1100 ohm
+Filament solve, wide trace over a plane, DC L_int     0.997 x slab     mu0 t l / 3w
 ====================================================  ===============  ===============
+
+The wide trace is 1 um thick, 0.3 um over a 1 um plate, where the one-face
+slab holds exactly. Its solve reads 0.875 and 0.936 of the slab's DC
+internal inductance at w = 20 and 40 um, and the figure in the table is the
+extrapolation to a wide trace, 2 r40 - r20, which removes the edge term.
 
 ``tests/test_passives.py`` also holds the ngspice model to the slab at 0.01,
 0.1, 1, 10, 28 and 100 GHz, at -40, 27 and 85 C, for the driver's two spiral

@@ -143,6 +143,29 @@ def test_fitted_depth_of_the_slab_is_the_thickness(section):
         filament.fitted_depth(1.0, trace.resistivity, passives.FREQUENCY)
 
 
+def test_wide_trace_close_over_a_plane_approaches_the_one_face_slab():
+    """
+    A 1 um trace 0.3 um over a 1 um plate carries its current on the face
+    towards the plate, where the slab holds exactly. Its DC internal
+    inductance reads 0.875 (w = 20 um) and 0.936 (w = 40 um) of mu0 t l / 3w,
+    an edge term that halves as w doubles, so the extrapolation to a wide trace,
+    2 r40 - r20, lies within 3 % of 1. R at 28 GHz of the 40 um trace lies
+    within 10 % of the slab's.
+    """
+    resistivity = 3.3e-8
+    ratios = {}
+    for width in (20e-6, 40e-6):
+        section = filament.Section(filament.Layer("TopMetal2", 1.3e-6, 1e-6, resistivity),
+                                   (filament.Layer("Metal3", 0.0, 1e-6, resistivity),))
+        dc, high = filament.trace_figures(width, [1e6, passives.FREQUENCY], True, section, plate_width=width + 4e-6,
+                                          limit=6000)
+        ratios[width] = dc.internal_dc / (passives.MU_0 * 1e-6 / (3 * width))
+        face_ratio, _ = high.form()
+    assert 0.8 < ratios[20e-6] < ratios[40e-6] < 1
+    assert 2 * ratios[40e-6] - ratios[20e-6] == pytest.approx(1, abs=0.03)
+    assert within(high.ratio, face_ratio, 0.10)
+
+
 @pytest.mark.parametrize("kind, shielded", [("spiral", False), ("line", True)])
 def test_model_forms_follow_the_solve(section, kind, shielded):
     """The inductor model's depth shares lie within 2 % of the solve's at 28 GHz, for w = 5 and 10 um."""
