@@ -299,6 +299,14 @@ took 4 min 23 s and the driver's spec check 14 min 36 s. The architecture,
 section 10, records 31 min 43 s for the tree before these bench changes,
 with 17 min 23 s for the driver's spec.
 
+After the restart a clean clone of commit c14cf1b, with the slab model, ran
+``.ci/run`` in 56 min 11 s pinned to two cores (``taskset -c 0,1``) with the
+rest of the machine idle. The unit tests took 9 min 16 s, the driver's spec
+check 36 min 36 s and its faults 2 min 20 s. That leaves under 4 minutes of
+the 60 minutes that CI may take on two cores. One lever was tried and
+dropped: ngspice's ``.option klu`` made one compression run at tt more than
+five times slower (stopped after 4.5 minutes, against 51 s without it).
+
 The two-tone levels span 11 dB, not the 6 dB first planned, because the drive
 at which IMD3 reaches -25 dBc spreads over 8.6 dB between the corners
 (section 6.3).
