@@ -10,7 +10,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from murpacells.layout import passive_params
-from murpacells.passives import FREQUENCY, MU_0, PassiveError, read_layers, read_stack
+from murpacells.passives import FREQUENCY, MU_0, PERIMETER, PassiveError, read_layers, read_stack, slab_of
 
 LENGTH            = 100e-6
 TABLE_WIDTHS      = (5e-6, 10e-6)
@@ -358,9 +358,8 @@ def energy(matrix, currents):
 # --------------------------------------------------------------------------
 
 def slab(depth, resistivity, frequency):
-    """(k a) coth(k a), k = (1 + j) / delta."""
-    argument = (1 + 1j) * depth / skin_depth(resistivity, frequency)
-    return complex(argument / np.tanh(argument))
+    """(k a) coth(k a), k = (1 + j) / delta, by the inductor model's own form."""
+    return complex(slab_of((depth / skin_depth(resistivity, frequency)) ** 2))
 
 
 def fitted_depth(target, resistivity, frequency):
@@ -506,7 +505,7 @@ def table(results):
 def perimeter_share(figures):
     """The depth fitted to the solve's R over the all-perimeter depth w t / 2 (w + t)."""
     depth = fitted_depth(figures.ratio, figures.resistivity, figures.frequency)
-    return depth / (figures.width * figures.thickness / (2 * (figures.width + figures.thickness)))
+    return depth / PERIMETER.depth(figures.width, figures.thickness)
 
 
 def depth_table(results):
@@ -519,9 +518,8 @@ def depth_table(results):
     for (width, shielded), found in results.items():
         fitted = next(figures for figures in found if figures.frequency == top)
         depth = fitted_depth(fitted.ratio, fitted.resistivity, top)
-        perimeter = width * fitted.thickness / (2 * (width + fitted.thickness))
         row = (f"{kind(width, shielded)}  {depth * 1e6:>5.3f}  {depth / fitted.thickness:>5.3f}  "
-               f"{depth / perimeter:>5.3f}")
+               f"{perimeter_share(fitted):>5.3f}")
         for figures in found:
             if figures.frequency in lower:
                 ratio, internal = figures.form(depth)

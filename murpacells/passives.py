@@ -314,17 +314,23 @@ class Form:
 # Its R is met by a depth of 1.35 to 1.40 times the all-perimeter depth
 # w t / 2 (w + t): 1.36 for an isolated trace (spirals) and 1.39 over the
 # Metal1 to Metal3 shield (lines).
-ONE_FACE = Form("one face", 0.0)
+ONE_FACE  = Form("one face", 0.0)
+PERIMETER = Form("all perimeter", 1.0)
 FORMS    = {"spiral": Form("perimeter, isolated", 1.36), "line": Form("perimeter, over the shield", 1.39)}
 
 
+def slab_of(u):
+    """x coth x with x = (1 + j) sqrt(u), u = f / f_a, the slab's Z / R_dc."""
+    x = (1 + 1j) * np.sqrt(u)
+    return x / np.tanh(x)
+
+
 def slab_ratio(frequency, metal, depth, temperature=TNOM):
-    """Z / R_dc = x coth x of the slab, x = (1 + j) a / delta."""
+    """Z / R_dc of the slab of depth a on a metal, at a temperature."""
     u = np.asarray(frequency, dtype=float) / metal.depth_frequency(depth, temperature)
     if not np.all(np.isfinite(u)) or np.any(u <= 0):
         raise PassiveError("the slab impedance needs positive, finite frequencies")
-    x = (1 + 1j) * np.sqrt(u)
-    return x / np.tanh(x)
+    return slab_of(u)
 
 
 def ladder_ratio(frequency, metal, depth, temperature=TNOM, ladder=LADDER):
@@ -363,8 +369,7 @@ def fit_sections(corners, span=FIT_SPAN):
     """
     corners = np.asarray(corners, dtype=float)
     points = np.logspace(math.log10(span[0]), math.log10(span[1]), FIT_POINTS)
-    x = (1 + 1j) * np.sqrt(points)
-    target = x / np.tanh(x)
+    target = slab_of(points)
     step = 1j * points[:, None] / corners[None, :]
     basis = step / (1 + step)
     matrix = np.vstack([basis.real / target.real[:, None], basis.imag / target.imag[:, None]])

@@ -100,13 +100,12 @@ def s21_sweep(body):
     if len(starts) != 1 or starts[0] > ends[0]:
         raise StudyError("the deck has no single '.control' line ahead of its '.endc'")
 
-    # The bench does not set num_threads, so the sweep pins ngspice to one thread here.
     sweep = [f"sp lin {SWEEP_POINTS} {SWEEP_START:g} {SWEEP_STOP:g} 1",
              "let s21_mag = mag(s_2_1)",
              "set wr_singlescale",
              "set wr_vecnames",
              f"wrdata {SWEEP_FILE} s21_mag"]
-    return [*body[:starts[0] + 1], "set num_threads = 1", *body[starts[0] + 1:ends[0]], *sweep, *body[ends[0]:]]
+    return one_thread([*body[:ends[0]], *sweep, *body[ends[0]:]])
 
 
 def resonance(path):
