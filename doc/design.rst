@@ -171,13 +171,13 @@ PCell's least diameter. Halving Li takes S11 to -5.9 dB at slow, which the
 s11 row would catch.
 
 The slab model of doc/passives.rst adds 3 to 5 % of internal inductance to
-every spiral at 28 GHz, and the spirals' Q there, 7.9 to 17.9 with the earlier
-model, is now 20.0 to 35.1. The design then peaks 1.7 GHz (tt) and 2.7 GHz
-(slow) below 28 GHz, against 0.6 and 1.7 GHz with the earlier model. Resizing
-each spiral to its earlier inductance at 28 GHz (Li 66.4, Lin 57.4, Lout 121.3
-and Lo 84.1 um) moved the peak only to 26.7 GHz at tt in a trial run of the
-same sweep (not kept), so the resonators were left as they are. Re-centring the band is
-an open point (section 8).
+every spiral at 28 GHz (section 2), and the spirals' Q there, 7.9 to 17.9 with
+the earlier model, is now 20.0 to 35.1. The design then peaks 1.7 GHz (tt) and
+2.7 GHz (slow) below 28 GHz, against 0.6 and 1.7 GHz with the earlier model.
+Resizing each spiral to its earlier inductance at 28 GHz (Li 66.4, Lin 57.4,
+Lout 121.3 and Lo 84.1 um) moved the peak only to 26.7 GHz at tt in a trial
+run of the same sweep (not kept), so the resonators were left as they are.
+Re-centring the band is an open point (section 8).
 
 The planted fault inductor_size halves Lout1 to Lout3. With the earlier
 model signoff reported it caught by the s21 row on the schematic (9.09 dB at
@@ -242,10 +242,10 @@ level. The devices bench holds 1 dB steps from -7.5 to 4.5 dBm, which ends
 5.5 dB past the 1 dB point at slow.
 
 The two-tone levels run from -11 to 0 dBm. The drive at which IMD3 reaches
--25 dBc lies at -5.7 dBm at tt, -2.1 dBm at slow and -10.7 dBm at fast, so
-fast sits 0.3 dB above the lowest level. A further rise of the gain at fast
-would take it out of the range, where the bench reports an error rather than
-a figure.
+-25 dBc lies at -5.7 dBm at tt, -2.1 dBm at slow and -10.7 dBm at fast (the run of
+section 7), so fast sits 0.3 dB above the lowest level. A further rise of the
+gain at fast would take it out of the range, where the bench reports an error
+rather than a figure.
 
 6.4 Time step
 ~~~~~~~~~~~~~
@@ -281,31 +281,34 @@ as much as the coarse step read high. The 2 dB steps read OP1dB 0.078 dB
 under 1 dB steps at tt and 0.046 dB under them at slow (15.159 against
 15.205 dBm), against 0.021 and 0.026 dB with the earlier model.
 
-One compression run takes 66 s and one efficiency run 135 s at tt. These
-times are not comparable with the earlier ones. The same compression deck
-with the earlier inductor model took 25.3 s in the first timing run of
-2026-12-21 and 53.5 s in a later run, after the machine had been restarted,
-beside the same deck with the slab model (62.8 s). The machine therefore ran
-at about half its earlier speed, and the slab model's ladder adds about 17 %.
-The CI budget of the architecture, section 10, assumed 40 s for one
-compression run on the extracted driver, which the schematic now exceeds on
-this machine. Before the restart the whole driver configuration, with 40
-samples each of sparams and compression and the sparams, compression,
-efficiency, devices and two-tone benches at three corners, took 36.9 CPU
-minutes (5 minutes 31 seconds on eight cores), and a clean clone of commit
-8949206 ran ``.ci/run`` in 24 min 9 s pinned to two cores (``taskset -c
-4,5``, with two other runs of it on other cores), of which the unit tests
-took 4 min 23 s and the driver's spec check 14 min 36 s. The architecture,
-section 10, records 31 min 43 s for the tree before these bench changes,
-with 17 min 23 s for the driver's spec.
+One compression run takes 66 s and one efficiency run 135 s at tt. These times
+are not comparable with the earlier ones. The same compression deck with the
+earlier inductor model took 25.3 s in the first timing run of 2026-12-21 and
+53.5 s in a later run, after the machine had been restarted, beside the same
+deck with the slab model (62.8 s). The later pair was run through
+``murpacells.study.figures_of`` on one thread each, from a script that was not
+kept. The machine therefore ran at about half its earlier speed, and the slab
+model adds about 17 %. The CI budget of the architecture, section 10,
+assumed 40 s for one compression run on the extracted driver, which the
+schematic now exceeds on this machine. Before the restart the whole driver
+configuration, with 40 samples each of sparams and compression and the
+sparams, compression, efficiency, devices and two-tone benches at three
+corners, took 36.9 CPU minutes (5 minutes 31 seconds on eight cores), and a
+clean clone of commit 8949206 ran ``.ci/run`` in 24 min 9 s pinned to two
+cores (``taskset -c 4,5``, with two other runs of it on other cores), of which
+the unit tests took 4 min 23 s and the driver's spec check 14 min 36 s. The
+architecture, section 10, records 31 min 43 s for the tree before these bench
+changes, with 17 min 23 s for the driver's spec.
 
 After the restart a clean clone of commit c14cf1b, with the slab model, ran
 ``.ci/run`` in 56 min 11 s pinned to two cores (``taskset -c 0,1``) with the
 rest of the machine idle. The unit tests took 9 min 16 s, the driver's spec
 check 36 min 36 s and its faults 2 min 20 s. That leaves under 4 minutes of
-the 60 minutes that CI may take on two cores. One lever was tried and
-dropped: ngspice's ``.option klu`` made one compression run at tt more than
-five times slower (stopped after 4.5 minutes, against 51 s without it).
+the 60 minutes that CI may take on two cores. One lever was tried and dropped:
+ngspice's ``.option klu`` made one compression run at tt more than five times
+slower (stopped after 4.5 minutes, against 51 s without it, in a pair of runs
+through ``murpacells.study.figures_of`` on 2026-12-21, from a script that was
+not kept).
 
 The two-tone levels span 11 dB, not the 6 dB first planned, because the drive
 at which IMD3 reaches -25 dBc spreads over 8.6 dB between the corners
@@ -354,7 +357,8 @@ fast         1.0125          1.0125          1.0151          1.0125
 With the slab model mu is flat from 1 MHz to 0.1 GHz, and its least over the
 specification's sweep is the least from 1 MHz. The earlier model read mu - 1
 17 to 21 % high at 0.1 GHz. The side figures of the signoff run are listed
-below.
+below. The input 1 dB point is OP1dB less the gain at the reference, plus
+1 dB.
 
 ==========================  ==========  ==========  ==========
 Figure                      tt          slow        fast

@@ -199,7 +199,7 @@ three faults below were found.
      - The inductor model's low-frequency inductance is ten times too large
      - The ladder is fitted to the complex internal impedance, and mu is recorded from 1 MHz (5.1).
      - the model's test at 0.01 to 100 GHz
-     - covered. The ladder is fitted to R and X of the slab together, with its DC inductance held to the slab's (worst 0.63 % over 0.01 to 100 GHz at -40 to 85 C). Li (w 5 um, d 69.3 um) now reads 190.0 pH at 0.01 and 0.1 GHz, 176.2 pH of current sheet and 13.8 pH inside the trace. ``murpacells.study stability`` of 2026-12-21 gives the least mu as 1.0168, 1.0205 and 1.0125 at tt, slow and fast, the same from 1 MHz as from 0.1 GHz, where the earlier model gave 1.0197, 1.0237 and 1.0151 from 0.1 GHz (doc/design.rst section 7).
+     - covered. The ladder is fitted to R and X of the slab together, with its DC inductance held to the slab's (worst 0.63 % over 0.01 to 100 GHz at -40 to 85 C, ``python3 -m murpacells.passives --fit`` of 2026-12-21). Li (w 5 um, d 69.3 um) now reads 190.0 pH at 0.01 and 0.1 GHz, 176.2 pH of current sheet and 13.8 pH inside the trace (``murpacells.passives.inductor2`` of 2026-12-21). ``murpacells.study stability`` of 2026-12-21 gives the least mu as 1.0168, 1.0205 and 1.0125 at tt, slow and fast, the same from 1 MHz as from 0.1 GHz, where the earlier model gave 1.0197, 1.0237 and 1.0151 from 0.1 GHz (doc/design.rst section 7).
 
 5 Upkeep
 --------

@@ -82,7 +82,9 @@ self term) and solves for one voltage drop across every filament. Over the
 shield, the three plates (30 um wide, at their ITF heights) carry the return
 current. R(f) is the power in the trace's filaments, and L_int(f) is the
 inductance above that of the same trace with no resistance. Halving the
-face filaments moved R at 28 GHz by 0.004 % and L_int by 1.1 %.
+face filaments moved R at 28 GHz by 0.004 % and L_int by 1.1 % (a
+convergence run of the solve on 2026-12-21, from a script that was not
+kept).
 
 The table below was printed by ``python3 -m murpacells.filament --table`` (run
 of 2026-12-21) for the driver's two spiral widths. Lint is per mm, and each
@@ -131,9 +133,11 @@ w um  Return    a um   a/t    a/a_p  R 0.1G  Lint    R 1G    Lint    Lint
 The fitted depth is 1.35 to 1.40 times a_p at both widths. The model takes
 1.36 a_p for a spiral (isolated) and 1.39 a_p for a line (over the shield),
 and ``tests/test_filament.py`` holds both to the solve within 2 %. With these
-depths R lies within 0.7 % of the solve at 28 GHz and within 2.5 % at 1 GHz.
+depths R lies within 0.7 % of the solve at 28 GHz and within 2.4 % at 1 GHz.
 The internal inductance is 9 to 18 % high at 28 GHz and 12 to 25 % low at
-DC, which is under 1 % of the total L of the driver's spirals. TopMetal1,
+1 GHz and at DC, which is under 1 % of the total L of the driver's spirals
+(``murpacells.filament.trace_figures`` with the model's depths, called from
+a Python prompt on 2026-12-21). TopMetal1,
 which only the underpasses of multi-turn spirals use, takes the same share
 of its own a_p without a solve of its own.
 
@@ -260,7 +264,7 @@ extrapolation to a wide trace, 2 r40 - r20, which removes the edge term.
 ``tests/test_passives.py`` also holds the ngspice model to the slab at 0.01,
 0.1, 1, 10, 28 and 100 GHz, at -40, 27 and 85 C, for the driver's two spiral
 sizes, a two-turn spiral and two lines. The worst errors were 0.62 % in R and
-0.02 % in L against the 2 % allowed, and a figure 2.01 % off either way is
+0.02 % in L against the 2 % allowed (the test's run of 2026-12-21), and a figure 2.01 % off either way is
 refused.
 
 The kit's lEstim matches the current-sheet expression at d = 14.76 um, the
@@ -279,7 +283,7 @@ model.
   spirals only.
 - A 252 pH spiral (w 5 um, d 90 um) reads 257.9 pH from 0.01 to 1 GHz, then
   257.8, 256.5, 252.1 and 246.8 pH at 3, 10, 28 and 100 GHz, as its internal
-  inductance falls.
+  inductance falls (``murpacells.passives.inductor2`` of 2026-12-21).
 - The model has no capacitance between turns, so it overstates the
   self-resonance of multi-turn spirals. The feeds are counted in R but not in
   L, as in lEstim (about 15 pH for the default spiral).
