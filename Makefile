@@ -69,7 +69,7 @@ $(foreach primitive,inductor topmetal_line,$(eval $(call primitive_rule,$(primit
 # the driver stage, netlisted from its schematic with the subcircuits it places
 driver: build/netlists/driver.spice
 
-build/netlists/driver.spice: xschem/driver.sch $(wildcard xschem/*.sym) murpacells/schematic.py murpacells/benches.py \
+build/netlists/driver.spice: xschem/driver.sch xschem/bias.sch $(wildcard xschem/*.sym) murpacells/schematic.py murpacells/benches.py \
                              build/netlists/hbt_cell_l.spice $(SIZES:%=build/netlists/damped_bypass_%.spice)
 	$(PYTHON) -m murpacells.schematic --cell driver --netlists build/netlists -o $@
 
@@ -112,12 +112,17 @@ CACE      := $(CACE_VENV)/bin/cace
 CACE_DUT  := build/cace/netlist/schematic/hbt_cell.spice
 
 BENCHES  := hbt_cell cmim_array rppd_array damped_bypass cell_array ground_shield inductor_s inductor_m inductor_l \
-            sparams compression efficiency devices twotone_ci twotone_full
+            sparams compression efficiency devices twotone_ci twotone_full quiescent powerup pulse_line
 
 benches: $(BENCHES:%=build/benches/%.spice)
 
 build/benches/%.spice: xschem/tb/%.sch $(wildcard xschem/*.sym xschem/*.sch) murpacells/benches.py
 	$(PYTHON) -m murpacells.benches $< -o $@
+
+# the sg13_lv probes come from the LVS schematic of the driver
+build/benches/quiescent.spice build/benches/powerup.spice: build/benches/%.spice: xschem/tb/%.sch $(wildcard xschem/*.sym xschem/*.sch) \
+                                                            murpacells/benches.py build/netlists/driver.spice
+	$(PYTHON) -m murpacells.benches $< --lv-netlist build/netlists/driver.spice -o $@
 
 # one two-tone deck for each spacing, ci at 1 GHz and full at 100 MHz
 build/benches/twotone_ci.spice: xschem/tb/twotone.sch $(wildcard xschem/*.sym xschem/*.sch) murpacells/benches.py
@@ -176,7 +181,7 @@ twotone-full: driver models build/benches/twotone_full.spice
 	mv build/twotone_full.tmp build/twotone_full.txt
 
 # design sweeps of doc/design.rst, outside CI
-STUDIES  := loadpull cells inductors stability timing
+STUDIES  := loadpull cells inductors stability timing bias
 
 study: driver models benches
 	@set -e; for sweep in $(STUDIES); do \

@@ -7,8 +7,9 @@ two. Each segment has its own shunt inductor at its input and at its output,
 which resonates the segment's capacitance. An L-C-L pi match at each side
 brings the core to 50 ohm, and the core-side shunt inductor of each pi is
 merged into the resonators. The output resonators carry the collector current
-from vcc. The input resonators return to the base-bias node, which enters
-through the iref pin. An 18 ohm rppd in series with each segment's input
+from vcc. The input resonators return to the base-bias line vb, which the
+bias cell of section 8 drives from a replica of the Q1 devices, and the same
+cell regulates the cascode node vcas. An 18 ohm rppd in series with each segment's input
 gives up gain for stability, as the input network of the Ka-band reference
 design does in the thesis section 3.1.1.
 
@@ -24,20 +25,17 @@ section gives.
 1 Ports
 -------
 
-The ports of the driver are listed below. The bias cell is not built yet, so
-two ports stand in for it. The testbenches feed iref from a replica diode
-(``xschem/bias_standin.sch``, 8 mA into one npn13G2 of Nx = 10, a ratio of 6)
-and vcas from an ideal 1.9 V source, each through the bond-wire model of
-``xschem/bondwire.sch``. Neither stand-in is part of the block.
+The ports of the driver are listed below. The testbenches feed vcc and iref
+through the bond-wire model of ``xschem/bondwire.sch``, iref from a 100 uA
+source with a 0 V source beside it that reads its current.
 
 =======  =========  =====================  ===================================================
 Port     Direction  Nominal                Function
 =======  =========  =====================  ===================================================
 rf_in    input      50 ohm, AC coupled     RF input
 rf_out   output     50 ohm, AC coupled     RF output
-vcc      supply     3.5 V +-5 %            collector supply through the output resonators
-iref     input      about 0.85 V           base-bias node until the bias cell exists
-vcas     input      1.9 V                  cascode node, a temporary pin until the regulator exists
+vcc      supply     3.5 V +-5 %            collector supply and supply of the bias cell
+iref     input      100 uA into the pin    bias reference current, about 0.48 V at the pin
 gnd      ground     0 V                    ground and substrate
 =======  =========  =====================  ===================================================
 
@@ -61,14 +59,15 @@ Li                            inductor2 w = 5 um, d = 69.3 um                 18
 Ci                            cap_cmim 10.9 x 10.9 um                         180 fF
 Co                            cap_cmim 8.8 x 8.8 um                           118 fF
 Lo                            inductor2 w = 10 um, d = 86.5 um                207.8 pH, Q 30.5
-xbb, xbv, xbc                 damped_bypass m, l, s                           on iref, vcc and vcas
+xbb, xbv, xbc                 damped_bypass m, l, s                           on vb, vcc and vcas
+xbias                         bias cell, xschem/bias.sch                      section 8
 Rbb + Cbb, Rbv + Cbv          rppd 10 x (20 x 0.5 um), cap_cmim 4 x 4 units   1.0 ohm, 15.1 pF
 ============================  ==============================================  =====================
 
 Every inductor2 has s = 2.1 um and one turn. The cold ends of the resonators
 need a low impedance at 28 GHz. A damped_bypass shows its damping resistor
 there (11 to 42 ohm, the damped_bypass bench of doc/bypass.rst), which kept
-the core's input from resonating in a first scratch deck, so iref and vcc each carry a second bypass of 15.1 pF in series with
+the core's input from resonating in a first scratch deck, so vb and vcc each carry a second bypass of 15.1 pF in series with
 1.0 ohm beside the damped one.
 
 3 Load-pull of the core
@@ -131,8 +130,10 @@ Cells    OP1dB at tt            OP1dB at slow          Gain at slow
 
 Six cells leave 2.2 dB of margin at slow. The planted fault array_shrunk
 drops segment c (six cells to four), which takes OP1dB at slow to 11.5 dBm,
-under the row. The core draws 43.5 mA at tt from vcc with the stand-in bias
-(.op of the sparams bench circuit in a scratch deck that was not kept).
+under the row. The figures of this section were taken with the earlier
+testbench stand-in for the bias (8 mA into one npn13G2 of Nx = 10 and an ideal
+1.9 V cascode node), under which the core drew 43.5 mA at tt. Section 7 gives
+the figures and the array_shrunk verdict with the bias cell.
 
 5 Resonance against the size of a shunt inductor
 ------------------------------------------------
@@ -192,7 +193,7 @@ signoff/pending.
 6.1 Supplies and DC power
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every bench feeds vcc, iref and the cascode node through the bond-wire model
+Every bench feeds vcc and iref through the bond-wire model
 of ``xschem/bondwire.sch`` (1 nH and 0.1 ohm from a 100 pF board capacitor
 with 0.3 nH and 0.05 ohm). The ideal source reaches the board capacitor
 through a feed inductor damped by 10 ohm. The sparams and bypass benches keep
@@ -204,8 +205,8 @@ stepped-drive benches (compression, efficiency, devices, two-tone) pass
 with a time constant of 2 ns (2 x 10 ohm x 100 pF), within the 11 ns dwell.
 
 The DC power of PAE is taken at each source's own terminal: v(vcc_feed) with
-the vcc source's current, v(vcas_feed) with the cascode source's, and the
-bias stand-in's node with its sense source's, each with its sign. Each bench
+the vcc source's current, and v(iref_feed) with the current of the 0 V source
+beside the iref source, each with its sign. Each bench
 prints ``vcc_sag_mv``, the fall of the mean on-chip vcc from its first level
 to its last. In the run of section 7 it is 2.2 to 5.1 mV over the compression
 levels and 5.5 to 9.7 mV over the efficiency levels, which is the rise of the
@@ -399,7 +400,139 @@ thermal ripple of finding 11 of the design review would make it on its own,
 and pae_2t meets its stretch row at every corner, where the 1 GHz run misses
 it at fast. This run is on the schematic only.
 
-8 Open points
+8 Bias cell
+-----------
+
+The bias cell (``xschem/bias.sch``, instance xbias) sets the Q1 base voltage
+from a replica of the Q1 devices and holds the cascode node with a shunt
+regulator. Its elements are listed below.
+
+=============  ==============================================  ==========================================
+Element        Device                                          Function
+=============  ==============================================  ==========================================
+Mn1, Mn2       sg13_lv_nmos 10 / 1 um, ng = 2, m = 1 and 4     iref mirror, 100 uA to 400 uA
+Qk             npn13G2 Nx = 1, base at vtap                    cascode that keeps Mn2's drain under 1 V
+Mp1, Mp2       sg13_hv_pmos 40 / 1 um, ng = 4, m = 2 and 13    turnaround, 400 uA to 2.6 mA into x
+Qr1 to Qr4     npn13G2 Nx = 1, each with rppd 1 x 20 um        replica of the Q1 devices, 4 of 60 emitters
+Qrc            npn13G2 Nx = 4, base at vcas                    replica cascode, so the replica runs at Q1's VCE
+Qf1, Rf1       npn13G2 Nx = 1, rppd 1 x 34 um                  follower that closes the replica loop (vloc)
+Qf2, Rf2       npn13G2 Nx = 4, rppd 1 x 11 um                  follower that drives the bias line vb
+Rx, Cx         rppd 10 x 0.5 um, cap_cmim 20 x 20 um           compensation of the loop node x
+Rfeed          rppd 1 x 12 um                                  standing current of the regulator
+Qs1, Qs2       npn13G2 Nx = 10 each                            shunt of the regulator
+R1a, R1b, R2   rppd 1 x 11 um, 1 x 10.1 um, rhigh 1 x 4 um     divider of the VBE multiplier, tap vtap
+=============  ==============================================  ==========================================
+
+The replica loop forces the collector current of Qr1 to Qr4 to equal the
+current of Mp2, so the core runs at 60 / 4 times that current at the same
+base voltage. Qrc puts the replica's collector at vcas less one VBE, as Q2 does
+for Q1, and each replica base has its own resistor, scaled to carry the drop
+of the unit cell's Rs at a tenth of its current. The four replica devices cut
+the area mismatch of one npn13G2 (10 %) by two, and they sit beside the array
+in the layout.
+
+The regulator is a VBE multiplier of two Nx = 10 devices, fed from vcc
+through Rfeed. It sinks the reversed base current of the six Q2 devices and
+holds vcas near 1.5 V. R2 is rhigh, whose resistance falls with heat where
+rppd's barely moves, so the multiplier's ratio rises with temperature. vcas
+then moves less than 30 mV from -40 C to 85 C at either process (the slow and
+fast rows and crossings of section 8.1), where an all-rppd divider would drift
+with 1.7 times a VBE, about -3 mV/K. vcas is kept that low because the Q1 collectors rise almost to vcas
+when the Q2 devices cut off under drive: with an ideal cascode source the
+devices bench read a Q1 peak of 1.22, 1.39, 1.56 and 1.89 V at fast for vcas
+at 1.5, 1.6, 1.7 and 1.9 V (scratch ``signoff sim`` runs of the devices deck
+with the earlier testbench stand-ins, 2026-12-21), against the 1.4 V of the
+q1_vce_peak row. A first divider (R1a of 7 um) put vcas at 1.41 V at tt and
+left Q1 at 0.56 V of VCE at rest, and Q1 then saturated hard near the top
+drive levels: 2 of 40 compression samples at tt ran past 13 and 25 minutes
+where the others took 3, and the efficiency run at fast stopped on 'timestep
+too small' at a Q1 device. R1a of 11 um raises vcas by 0.12 V. The slow
+sample then took 169 s, and the devices deck at fast read a Q1 peak of 1.26 V
+(1.20 V with R1a of 9 um); these are scratch reruns of the signoff decks of
+2026-12-21. The efficiency run at fast still stopped near its top level.
+
+No sg13_lv device sits between vcc and a node that can fall. Mn1 carries iref
+at about 0.48 V, and Mn2's drain stays below vtap less one VBE with or without
+current, because Qk's base is the regulator's tap, which is set by vcc alone.
+The turnaround, which carries the voltage down from vcc, is sg13_hv.
+
+8.1 Operating point and self-heating
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The quiescent figures at the corners and at the crossings that the ranges
+allow are listed below (run: ``murpacells.study bias`` of 2026-12-21, the
+quiescent deck with the device currents and temperatures added). ib2 is the
+sum of the six Q2 base currents, negative where it leaves the base. The
+temperatures are each device's rise over ambient from the kit's self-heating
+model.
+
+===============  =======  =======  =======  =======  =======  =======  =======
+Case             iq       vcas     ib2      ic(Q1)   dT Q1    dT Q2    dT Qr1
+===============  =======  =======  =======  =======  =======  =======  =======
+tt               46.6 mA  1.527 V  -1.86    6.78     6.8 K    27.9 K   4.8 K
+slow             41.3 mA  1.463 V  -1.53    5.98     5.8 K    23.2 K   4.5 K
+fast             51.6 mA  1.636 V  -1.92    7.57     8.3 K    32.3 K   5.4 K
+slow, -40 C      42.7 mA  1.449 V  -1.04    6.32     5.0 K    25.4 K   3.6 K
+fast, 85 C       49.3 mA  1.615 V  -1.36    7.29     8.8 K    26.3 K   6.1 K
+ss HBT, bcs RC   44.5 mA  1.666 V  -1.21    6.51     7.7 K    25.4 K   5.7 K
+ff HBT, wcs RC   49.0 mA  1.434 V  -2.44    7.09     6.3 K    30.2 K   4.2 K
+===============  =======  =======  =======  =======  =======  =======  =======
+
+Currents other than iq are in mA. The crossings are slow transistors and
+passives at -40 C and 3.325 V, fast ones at 85 C and 3.325 V, and each kind of
+transistor against the other kind of passives at 27 C and 3.5 V. The Q2 base
+current leaves the base at every case, by 1.0 to 2.4 mA, so the regulator
+sinks it. With Qs1 and Qs2 taken out at fast, the same run puts vcas at
+2.69 V, the Q2 base current at -0.04 mA and iq at 74.4 mA, with Q1 30 K above
+ambient: a passive feed cannot hold the node. The replica runs 1.3 to 2.9 K
+cooler than Q1, because an Nx = 1 device has 0.8 times the thermal resistance
+per emitter of an Nx = 10 one, so the core runs a few percent above the
+replica ratio, and most at fast.
+
+8.2 Simulator options
+~~~~~~~~~~~~~~~~~~~~~
+
+The replica loop's node x has a gain of thousands and no conductance of its
+own. With ngspice's defaults one mismatch sample (seed 14 at tt) found no
+operating point, 5 of 40 compression samples at tt stopped on 'timestep too
+small' at a Q1 device near the top levels, and the pulse bench stopped within
+its first slot. ``signoff/driver.toml`` therefore sets ``rshunt=1e9`` (1 Gohm
+from every node to ground) and ``vntol=1e-5`` (10 uV) for every bench. The
+compression deck at tt gave 18.587 dBm with both and 18.580 dBm with rshunt
+alone, in the same 3 minutes (scratch runs of the signoff deck, 2026-12-21).
+
+8.3 Odd-mode pulse bench
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pulse bench (``xschem/tb/pulse_line.sch`` run by ``murpacells.pulse``)
+builds the line-aware form of the netlist that signoff gives it
+(``murpacells.extract.line_aware``) and drives one antiphase current pulse
+(1 mA, 10 ps) per pair in its own 3 ns slot: between the Q1 bases and between
+the collectors of the two unit cells of each segment, and between the inputs
+and the outputs of adjacent segments. ``murpacells.rf.ringdown`` takes the
+worst ratio of the late to the first peak of each difference voltage. The
+inserted elements are listed below, each derived from the drawn geometry in
+``murpacells/extract.py``.
+
+=========================  ======================================  ==================
+Path                       Element                                 Value
+=========================  ======================================  ==================
+segment node to a UC       topmetal2_line 23 um x 2.4 um, in, out  12.4 pH
+core node to a segment     topmetal2_line 76 um x 2.4 um, in, out  58.6 pH
+Q1 emitter to ground       L with R                                1.17 pH, 87 mohm
+Cb to the Q2 base          L with R                                0.91 pH, 237 mohm
+=========================  ======================================  ==================
+
+With the bias cell in place the bench does not yet give a figure. At tt it
+stopped on 'timestep too small' in the replica 2.2 ns into its first slot
+(``signoff sim`` of 2026-12-21 with both simulator options), and the same run
+of one slot with an ideal bias line instead of Qf2 stopped at a Q1 emitter.
+Without the bias cell, on ideal vb and vcas sources, one slot ran clean. So
+the rows ringdown and ringdown_mc are listed in signoff/pending with that
+reason, and no odd-mode fault is planted yet, because no figure would judge
+it.
+
+9 Open points
 -------------
 
 - The bias cell and the cascode regulator are stand-ins in the testbenches,

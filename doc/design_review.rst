@@ -11,10 +11,10 @@ Each finding changed the plan or added a rule to the project, and it stays
 open until its test or run shows that the fix works. Section numbers in the
 tables refer to the architecture of murpacells.
 
-The primitives, the driver's schematic and its sparams, compression,
-efficiency, devices and two-tone benches exist. The bias cell, the driver's layout and its
-extraction do not, so the benches feed the bias pins from testbench
-stand-ins and every figure below is from the schematic.
+The primitives, the driver's schematic with its bias cell, and its sparams,
+compression, efficiency, devices, two-tone, quiescent, powerup and pulse
+benches exist. The driver's layout and its extraction do not, so every
+figure below is from the schematic.
 
 1 Findings of the design review
 -------------------------------
@@ -41,7 +41,7 @@ in the table below.
      - blocks sign-off and device ratings
      - VBE multiplier shunt regulator on the cascode node, sinking at least 3 mA, with Rb2 at most 50 ohm and its current in the budget. Project rows q1_vce_peak and vcas_shift (1.2, 1.5, 1.7).
      - quiescent bench at three corners (sign of the Q2 base current, vcas_v). devices bench at fast driven 5 dB past the 1 dB point, printing vcas_shift_mv and q1_vce_peak_v.
-     - not built yet. Rb2 of the unit cell is held at or below 50 ohm at every resistor corner by the test of the unit cell's element values.
+     - covered on the schematic. The bias cell's VBE multiplier (two npn13G2 of Nx = 10) holds vcas at 1.43 to 1.67 V over the corners and crossings and sinks the six Q2 base currents, which leave the base by 1.0 to 2.4 mA at rest; without it vcas reaches 2.69 V at fast (``murpacells.study bias`` of 2026-12-21, doc/design.rst section 8.1). The rows q1_vce_peak and vcas_shift are met at every corner on the schematic (doc/design.rst section 7). Rb2 is held at or below 50 ohm at every resistor corner by the test of the unit cell's element values. The rows are held on the extracted netlist once a layout exists.
    * - 2
      - CI time budget
      - The bare core took 0.18 to 0.30 ms per time step. A 300 ns ramp at 0.9 ps is 330,000 steps, or 83 to 98 s per run before extraction. The 43 compression runs cost 60 to 70 CPU minutes, and the 1.2 us two-tone ramps push CI past 70 minutes on 2 cores.
@@ -62,7 +62,7 @@ in the table below.
      - degrades the iq margin, and a real part can exceed 60 mA
      - Replica of several devices, cascoded to the VCE of Q1 and placed beside the array, with the budget taken from .op. New locked row iq_mc over 40 samples (1.5, 1.7).
      - quiescent bench at the corners and crossings. iq_mc in signoff.
-     - not built yet
+     - covered on the schematic. The replica is four npn13G2 of Nx = 1 cascoded to Q1's VCE. iq is 41.3 to 51.6 mA over the corners and 42.7 to 49.3 mA over the crossings (``murpacells.study bias`` of 2026-12-21), and iq_mc is held over 40 samples by signoff (doc/design.rst section 7). The replica runs 1.3 to 2.9 K cooler than Q1.
    * - 5
      - Damping fault hidden by R-C extraction
      - In a four-cell stand-in, shorting one Rd raised mu_min from 1.0105 to 1.0202, because the extraction carries no inductance for Rd to damp. Adding only 20 pH in series with each Cb dropped the intact mu_min to 0.826. An ideal supply also shorts out the bias bypass and its damping.
@@ -110,17 +110,17 @@ rules are listed in the table below.
      - pulse bench (1.6, 3.2)
      - Every pulse terminal (rf_in, rf_out, vcc, iref, cascode node) drives both UCs of a segment equally and is a null of their antiphase mode, so an unstable odd mode is barely excited, does not show in ringdown_db, and the row passes.
      - The pulse bench injects antiphase current pulses between the bases and between the collectors of the UCs of a segment, and between segments. Ring-down is computed from the difference voltages, and at least one run has device mismatch enabled.
-     - not built yet; listed as murpacells:miss:review2-1 in signoff/pending
+     - built, no figure yet. ``murpacells.pulse`` drives the ten pairs on the line-aware netlist and ``murpacells.rf.ringdown`` reads their ring-down, with its own tests. With the bias cell the driver's transient stops on 'timestep too small' within the first slot (doc/design.rst section 8.3), so the case stays listed as murpacells:miss:review2-1 in signoff/pending.
    * - 2
      - line-aware netlist (1.6, 3.2, 5.2)
      - The pulse bench runs on the R-C extraction, which lacks the feed, Q2 base to Cb and Q1 emitter inductance that closes an odd-mode loop between UCs (20 pH per Cb took mu from 1.01 to 0.83), and mu_line cannot see odd modes.
      - The pulse bench runs on the line-aware netlist at all three corners, and that ring-down figure is the binding one.
-     - not built yet; listed as murpacells:miss:review2-2 in signoff/pending
+     - built, no figure yet. ``murpacells.extract.line_aware`` inserts the feed, emitter and Cb-path inductance from the drawn geometry, and the pulse bench runs on it at every corner. It gives no figure yet (row 1), so the case stays listed as murpacells:miss:review2-2 in signoff/pending.
    * - 3
      - bias cell (1.5, 2, 3.2)
      - With vcc at 3.675 V and iref still at 0, the mirror gate sits at 0 V while the PMOS diode pulls its drain towards vcc, about 3.3 V gate to drain against a 1.65 V rating, and the quiescent bench only prints these voltages at 100 uA.
      - A binding project row limits the largest gate-to-terminal voltage of every sg13_lv device to 1.65 V at every corner, with iref at 0 and at 100 uA, and during vcc ramps with either pin applied first.
-     - not built yet; listed as murpacells:miss:review2-3 in signoff/pending
+     - partly built. The turnaround mirror is sg13_hv, and the sg13_lv mirror's output is cascoded by an npn13G2 whose base is set by vcc alone. The powerup bench probes every sg13_lv device of the LVS schematic (all six terminal pairs) with iref at 100 uA and at 0, and the row lv_stress_v holds it at every corner and every combination of 3.325 and 3.675 V with -40 and 85 C. The 1 us ramps of vcc and iref are not in the bench, because one ramp transient of the driver ran past ten minutes, so the case stays listed as murpacells:miss:review2-3 in signoff/pending.
    * - 4
      - two-tone bench (3.3, 3.4)
      - Only the 1 GHz deck is gated. With a 5.4 ns thermal time constant (corner near 29 MHz) the ripple at 100 MHz is about ten times larger, so a driver with 10.4 dBm at 1 GHz and 9.5 dBm at 100 MHz at slow still gets SIGNOFF PASS.

@@ -1,8 +1,9 @@
 # ==========================================================================
-# extract.py   kpex extraction of cells that hold inductor2
+# extract.py   kpex extraction of inductor cells, line-aware driver netlist
 # ==========================================================================
 
 import argparse
+import ast
 import gzip
 import os
 import re
@@ -16,6 +17,7 @@ from pathlib import Path
 import klayout.db as db
 
 from murpacells import kit, passives
+from murpacells.layout import array_params, hbt_params
 
 ROOT    = Path(__file__).resolve().parent.parent
 VENV    = ROOT / "build" / "venv-kpex"
@@ -476,12 +478,567 @@ def extract(cell, gds, schematic_path, output, folder, venv=VENV, timeout=TIMEOU
 
 
 # --------------------------------------------------------------------------
+# Line-aware netlist
+# --------------------------------------------------------------------------
+
+UNIT_PREFIX   = "hbt_cell_"
+UNIT_DRAWN    = array_params.UNIT
+LINE_MODEL    = "topmetal2_line"
+SPIRAL_MODEL  = "inductor2"
+CELL_ARRAY    = Path(__file__).resolve().parent / "layout" / "cell_array.py"
+
+# Segments stand two UC pitches plus SEGMENT_GAP apart. Lout (144.3 um across
+# flats in driver.spice) is wider than two pitches, and the gap lets the three
+# stand side by side over their own segments with 7.7 um between them.
+SEGMENT_GAP   = 60.0            # um
+
+# hbt_cell_l on npn13G2 Nx = 10, as drawn in build/gds/hbt_cell_l.gds (um)
+GND_PLATE     = (27.35, 4.77)   # Metal3 and Metal4 under the gnd label, length and width
+EMITTER_STRIP = 18.5            # Q1 emitter on Metal2, centred on the plate
+EMITTER_VIAS  = 171             # Via2 from the strip to the plate
+BASE_STACK    = (18.6, 2.2)     # Q2 base, Metal1 to Metal5, length and width
+BASE_VIAS     = 156             # cuts in each of Via1 to Via4 of that stack
+STACK_VIAS    = ("Via1", "Via2", "Via3", "Via4")
+
+# nodes of each element letter, X lines apart
+ELEMENT_NODES = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "d": 2, "b": 2, "f": 2, "h": 2,
+                 "e": 4, "g": 4, "m": 4, "t": 4, "j": 3, "k": 0}
+TOKEN         = re.compile(r"[^\s{]*\{[^}]*\}\S*|\S+")
+
+
+@dataclass
+class Element:
+    name: str
+    nodes: list
+    model: str              # subcircuit or model of an X line, else empty
+    tail: list              # value and parameters
+    lines: range            # physical lines of the element
+
+    def text(self):
+        return " ".join([self.name, *self.nodes, *([self.model] if self.model else []), *self.tail])
+
+
+@dataclass
+class Circuit:
+    name: str
+    ports: list
+    head: int               # physical line of .subckt
+    end: int                # physical line of .ends
+    elements: list
+
+    def nets(self):
+        return {port.lower() for port in self.ports} | {node.lower() for element in self.elements
+                                                        for node in element.nodes}
+
+
+@dataclass
+class UnitCell:
+    circuit: Circuit
+    ports: dict             # in, out and gnd to their port index
+    q1: Element
+    bypass: Element         # Cb
+    base: str               # Q2 base net
+    q1_base: str
+
+
+@dataclass
+class Segment:
+    net: str                # input net after the segment's Rs
+    cells: list
+    resistor: Element
+    shunt_in: Element
+    shunt_out: Element
+
+
+@dataclass
+class Driver:
+    circuit: Circuit
+    ground: str
+    input: str
+    output: str
+    segments: list
+    units: dict             # UC definitions by lower-case name
+
+
+@dataclass(frozen=True)
+class Branch:
+    henry: float
+    ohms: float
+
+
+@dataclass(frozen=True)
+class Level:
+    bottom: float           # m above the lowest dielectric
+    thickness: float        # m
+    sheet: float            # ohm per square
+
+
+@dataclass
+class LineAware:
+    text: str
+    segments: int
+    cells: int
+    inserted: int
+
+
+# --------------------------------------------------------------------------
+# Line-aware netlist: driver structure
+# --------------------------------------------------------------------------
+
+def read_element(words, lines, where):
+    name, letter = words[0], words[0][0].lower()
+    if letter == "x":
+        bare = []
+        for word in words[1:]:
+            if "=" in word:
+                break
+            bare.append(word)
+        tail = words[1 + len(bare):]
+        if len(bare) < 2 or any("=" not in word for word in tail):
+            raise ExtractError(f"{where}: instance not understood: {' '.join(words)}")
+        return Element(name, bare[:-1], bare[-1], tail, lines)
+
+    count = ELEMENT_NODES.get(letter)
+    if count is None or len(words) < count + 2 or any("=" in word for word in words[1:count + 1]):
+        raise ExtractError(f"{where}: element not understood: {' '.join(words)}")
+    return Element(name, words[1:count + 1], "", words[count + 1:], lines)
+
+
+def read_netlist(text):
+    """Physical lines and subcircuits of a SPICE netlist."""
+    lines = text.splitlines()
+    logical = []
+    for index, line in enumerate(lines):
+        content = line.split(";")[0].strip()
+        if not content or content.startswith("*"):
+            continue
+        if content.startswith("+"):
+            if not logical:
+                raise ExtractError(f"line {index + 1}: continuation with no line before it")
+            logical[-1][1] = index + 1
+            logical[-1][2] += " " + content[1:]
+        else:
+            logical.append([index, index + 1, content])
+
+    circuits, current = [], None
+    for first, last, content in logical:
+        words = TOKEN.findall(re.sub(r"\s*=\s*", "=", content))
+        keyword = words[0].lower()
+        where = f"line {first + 1}"
+        if keyword == ".subckt":
+            if current is not None:
+                raise ExtractError(f"{where}: .subckt inside .subckt {current.name}")
+            if len(words) < 2 or "=" in words[1]:
+                raise ExtractError(f"{where}: .subckt without a name")
+            ports = [word for word in words[2:] if "=" not in word and word.lower() != "params:"]
+            current = Circuit(words[1], ports, first, -1, [])
+        elif keyword == ".ends":
+            if current is None:
+                raise ExtractError(f"{where}: .ends without .subckt")
+            current.end = first
+            circuits.append(current)
+            current = None
+        elif current is not None and not keyword.startswith("."):
+            current.elements.append(read_element(words, range(first, last), where))
+    if current is not None:
+        raise ExtractError(f".subckt {current.name} has no .ends")
+    return lines, circuits
+
+
+def read_unit_cell(circuit):
+    """Q1, Q2's base and Cb of a UC, found by how they connect."""
+    lowered = [port.lower() for port in circuit.ports]
+    missing = [role for role in ("in", "out", "gnd") if role not in lowered]
+    if missing:
+        raise ExtractError(f".subckt {circuit.name} has no port {', '.join(missing)}")
+    ports = {role: lowered.index(role) for role in ("in", "out", "gnd")}
+
+    devices = [element for element in circuit.elements if element.model.lower().startswith("npn")]
+    for device in devices:
+        if len(device.nodes) < 3:
+            raise ExtractError(f"{circuit.name}: {device.name} has {len(device.nodes)} nodes, an npn has at least 3")
+    upper = [device for device in devices if device.nodes[0].lower() == "out"]
+    if len(upper) != 1:
+        raise ExtractError(f"{circuit.name}: {len(upper)} npn with the collector on out, one (Q2) is needed")
+    lower = [device for device in devices if device.nodes[0].lower() == upper[0].nodes[2].lower()]
+    if len(lower) != 1:
+        raise ExtractError(f"{circuit.name}: {len(lower)} npn with the collector on Q2's emitter, one (Q1) is needed")
+    q1, base = lower[0], upper[0].nodes[1]
+    if q1.nodes[2].lower() != "gnd":
+        raise ExtractError(f"{circuit.name}: the emitter of {q1.name} is on {q1.nodes[2]}, not on gnd")
+
+    caps = [element for element in circuit.elements
+            if element.model.lower().startswith("cap_cmim") and base.lower() in map(str.lower, element.nodes)]
+    if len(caps) != 1:
+        raise ExtractError(f"{circuit.name}: {len(caps)} cap_cmim on the Q2 base {base}, one (Cb) is needed")
+    return UnitCell(circuit, ports, q1, caps[0], base, q1.nodes[1])
+
+
+def terminal(cell, unit, role):
+    return cell.nodes[unit.ports[role]].lower()
+
+
+def shunts(circuit, net, ground):
+    """inductor2 instances with one end on net and the other on neither net nor ground."""
+    found = []
+    for element in circuit.elements:
+        if element.model.lower() != SPIRAL_MODEL:
+            continue
+        if len(element.nodes) != 3:
+            raise ExtractError(f"{element.name}: inductor2 takes LA LB SUB, not {len(element.nodes)} nodes")
+        ends = [node.lower() for node in element.nodes[:2]]
+        if net in ends and ends[1 - ends.index(net)] not in (net, ground, "0"):
+            found.append(element)
+    return found
+
+
+def read_driver(circuits):
+    """The driver's segments, common nets and UC definitions."""
+    definitions = {circuit.name.lower(): circuit for circuit in circuits}
+    drivers = [circuit for circuit in circuits
+               if any(element.model.lower().startswith(UNIT_PREFIX) for element in circuit.elements)]
+    if len(drivers) != 1:
+        raise ExtractError(f"{len(drivers)} subcircuits hold {UNIT_PREFIX}* UCs, exactly one is needed")
+    circuit = drivers[0]
+    cells = [element for element in circuit.elements if element.model.lower().startswith(UNIT_PREFIX)]
+
+    # UC definitions
+    units = {}
+    for cell in cells:
+        key = cell.model.lower()
+        if key not in definitions:
+            raise ExtractError(f"{cell.name}: the netlist holds no .subckt {cell.model}")
+        if key != UNIT_DRAWN:
+            raise ExtractError(f"{cell.name} is a {cell.model}, and the UC paths are drawn for {UNIT_DRAWN} only")
+        units.setdefault(key, read_unit_cell(definitions[key]))
+        if len(cell.nodes) != len(units[key].circuit.ports):
+            raise ExtractError(f"{cell.name} has {len(cell.nodes)} nodes, and {cell.model} has "
+                               f"{len(units[key].circuit.ports)} ports")
+    unit = units[UNIT_DRAWN]
+
+    grounds = {terminal(cell, unit, "gnd") for cell in cells}
+    if len(grounds) != 1:
+        raise ExtractError(f"the UCs are on {len(grounds)} ground nets ({', '.join(sorted(grounds))})")
+    ground = grounds.pop()
+
+    # segments by input net, in instance order
+    groups = {}
+    for cell in cells:
+        groups.setdefault(terminal(cell, unit, "in"), []).append(cell)
+    for net, members in groups.items():
+        names = ", ".join(cell.name for cell in members)
+        if len(members) != 2:
+            raise ExtractError(f"the segment on {net} has {len(members)} UC{'s' * (len(members) != 1)} ({names}), "
+                               "exactly two are needed")
+        outputs = sorted({terminal(cell, unit, "out") for cell in members})
+        if len(outputs) != 1:
+            raise ExtractError(f"the UCs of the segment on {net} ({names}) are on different outputs ({', '.join(outputs)})")
+    outputs = sorted({terminal(cell, unit, "out") for cell in cells})
+    if len(outputs) != 1:
+        raise ExtractError(f"the segments are on different outputs ({', '.join(outputs)})")
+    output = outputs[0]
+
+    # the common input is the one net that every segment's resistor comes from
+    cell_names = {cell.name for cell in cells}
+    others = [element for element in circuit.elements if element.name not in cell_names]
+
+    def joined(net):
+        found = set()
+        for element in others:
+            nodes = {node.lower() for node in element.nodes}
+            if net in nodes:
+                found |= nodes
+        return found - {net, ground, "0"}
+
+    common = set.intersection(*(joined(net) for net in groups))
+    if len(common) != 1:
+        raise ExtractError(f"the segment inputs ({', '.join(groups)}) share {len(common)} nets through their "
+                           "resistors, one common input is needed")
+    input_net = common.pop()
+
+    shunts_in, shunts_out = shunts(circuit, input_net, ground), shunts(circuit, output, ground)
+    for net, found in ((input_net, shunts_in), (output, shunts_out)):
+        if len(found) != len(groups):
+            raise ExtractError(f"{len(found)} inductor2 from {net} to a net other than {ground}, "
+                               f"one for each of the {len(groups)} segments is needed")
+
+    segments = []
+    for index, (net, members) in enumerate(groups.items()):
+        resistors = [element for element in others
+                     if {net, input_net} <= {node.lower() for node in element.nodes}]
+        if len(resistors) != 1:
+            raise ExtractError(f"{len(resistors)} elements between {input_net} and {net}, one is needed")
+        segments.append(Segment(net, members, resistors[0], shunts_in[index], shunts_out[index]))
+    return Driver(circuit, ground, input_net, output, segments, units)
+
+
+# --------------------------------------------------------------------------
+# Line-aware netlist: line and path values
+# --------------------------------------------------------------------------
+
+def drawn_constant(path, name):
+    """A module-level number of a layout generator, read from its source: importing one draws its cell."""
+    path = Path(path)
+    try:
+        tree = ast.parse(path.read_text())
+    except (OSError, SyntaxError) as error:
+        raise ExtractError(f"{path}: {getattr(error, 'strerror', None) or error}") from None
+    for node in tree.body:
+        if isinstance(node, ast.Assign) and [getattr(target, "id", None) for target in node.targets] == [name]:
+            try:
+                return float(ast.literal_eval(node.value))
+            except (ValueError, TypeError):
+                break
+    raise ExtractError(f"{path.name} sets no number {name}")
+
+
+def feed_lines(cells_per_segment=2):
+    """
+    (length, width) in um of the line from a segment's node to each of its
+    UCs and of the line from a common node to each segment. Each common node
+    is placed midway between its branches, so neighbours are one pitch apart
+    as drawn, but the outer segments also come one segment pitch apart where
+    the floorplan has two.
+    """
+    landing = drawn_constant(CELL_ARRAY, "LANDING")
+    unit_arm = (array_params.PITCH / 2, max(array_params.feed_width(1), landing))
+    segment_pitch = cells_per_segment * array_params.PITCH + SEGMENT_GAP
+    segment_arm = (segment_pitch / 2, max(array_params.feed_width(cells_per_segment), landing))
+    return unit_arm, segment_arm
+
+
+def stack_levels():
+    """Each conductor's height, thickness and sheet resistance, and each via's resistance, from the kit's ITF."""
+    try:
+        layers = passives.read_layers(passives.itf_path())
+    except passives.PassiveError as error:
+        raise ExtractError(f"no layer stack for the UC paths: {error}") from None
+
+    # ITF sets a conductor on the dielectric listed after it
+    levels, vias = {}, {}
+    for index, (kind, name, fields) in enumerate(layers):
+        if kind == "CONDUCTOR" and {"THICKNESS", "RPSQ"} <= fields.keys():
+            below = [values.get("THICKNESS", 0.0) for other, _, values in layers[index + 1:] if other == "DIELECTRIC"]
+            levels[name] = Level(sum(below) * 1e-6, fields["THICKNESS"] * 1e-6, fields["RPSQ"])
+        elif kind == "VIA" and "RPV" in fields:
+            vias[name] = fields["RPV"]
+    missing = [name for name in ("Metal1", "Metal3", "Metal4", "Metal5") if name not in levels]
+    missing += [name for name in STACK_VIAS if name not in vias]
+    if missing:
+        raise ExtractError(f"the kit's ITF gives no {', '.join(missing)}")
+    return levels, vias
+
+
+def cell_branches():
+    """Q1's emitter to gnd and Cb to the Q2 base of the drawn UC, as (emitter, bypass)."""
+    levels, vias = stack_levels()
+    metal1, metal3, metal4, metal5 = (levels[name] for name in ("Metal1", "Metal3", "Metal4", "Metal5"))
+    um = 1e-6
+
+    # Q1 emitter: the fingers feed the plate evenly along the strip, so the
+    # strip's share of each half counts at a third, as for the resistance of
+    # a tapped bar. The two plate ends, where the array's ground meets it, are
+    # in parallel. Metal3 and Metal4 form one bar, and the narrow Metal2 strip
+    # beside them is left out.
+    reach = GND_PLATE[0] / 2 - EMITTER_STRIP / 2 + EMITTER_STRIP / 6
+    width = GND_PLATE[1]
+    thickness = metal4.bottom + metal4.thickness - metal3.bottom
+    sheet = 1 / (1 / metal3.sheet + 1 / metal4.sheet)
+    emitter = Branch(passives.bar_inductance(reach * um, width * um, thickness) / 2,
+                     sheet * reach / width / 2 + vias["Via2"] / EMITTER_VIAS)
+
+    # Cb to the Q2 base: up the stack, centre of Metal1 to centre of Metal5,
+    # then through Cb's Metal5 plate to the north and to the south, where the
+    # current falls to zero across each half.
+    side = hbt_params.unit_cell(array_params.EMITTERS)["cb"]
+    height = metal5.bottom + metal5.thickness / 2 - metal1.bottom - metal1.thickness / 2
+    spread = (side - BASE_STACK[1]) / 2
+    stack = passives.bar_inductance(height, BASE_STACK[0] * um, BASE_STACK[1] * um)
+    plate = passives.bar_inductance(spread * um, side * um, metal5.thickness) / 3 / 2
+    ohms = sum(vias[name] for name in STACK_VIAS) / BASE_VIAS + metal5.sheet * spread / side / 3 / 2
+    return emitter, Branch(stack + plate, ohms)
+
+
+# --------------------------------------------------------------------------
+# Line-aware netlist: writing
+# --------------------------------------------------------------------------
+
+def segment_in(number):
+    return f"segin_{number}"
+
+
+def segment_out(number):
+    return f"segout_{number}"
+
+
+def cell_in(cell):
+    return f"in_{cell.name.lower()}"
+
+
+def cell_out(cell):
+    return f"out_{cell.name.lower()}"
+
+
+def moved(element, net, new, positions=None):
+    """A copy of element with its one terminal on net moved to new."""
+    positions = range(len(element.nodes)) if positions is None else positions
+    found = [index for index in positions if element.nodes[index].lower() == net]
+    if len(found) != 1:
+        raise ExtractError(f"{element.name} has {len(found)} terminals on {net}, one is needed")
+    nodes = list(element.nodes)
+    nodes[found[0]] = new
+    return Element(element.name, nodes, element.model, element.tail, element.lines)
+
+
+def check_free(circuit, nets, names):
+    taken = sorted(set(nets) & circuit.nets())
+    taken += sorted({name.lower() for name in names} & {element.name.lower() for element in circuit.elements})
+    if taken:
+        raise ExtractError(f".subckt {circuit.name} already has {taken[0]}")
+
+
+def line(name, first, second, ground, length, width):
+    return f"{name} {first} {second} {ground} {LINE_MODEL} l={metres(length)} w={metres(width)}"
+
+
+def build_line_aware(text):
+    """The driver netlist with its TopMetal2 feeds and the UC's emitter and Cb paths inserted."""
+    lines, circuits = read_netlist(text)
+    driver = read_driver(circuits)
+    circuit, ground = driver.circuit, driver.ground
+    (unit_length, unit_width), (segment_length, segment_width) = feed_lines()
+    emitter, bypass = cell_branches()
+    replaced, before = {}, {}
+
+    def replace(element):
+        replaced[element.lines.start] = (element.lines.stop, element.text())
+
+    # driver: segment nodes, own UC nets and their lines
+    cells = [cell for segment in driver.segments for cell in segment.cells]
+    nets = [name(number) for number in range(1, len(driver.segments) + 1) for name in (segment_in, segment_out)]
+    nets += [name(cell) for cell in cells for name in (cell_in, cell_out)]
+    added = [f"* TopMetal2 feeds: {unit_length:g} um to each UC (half the {array_params.PITCH:g} um UC pitch), "
+             f"{segment_length:g} um to each segment (half of 2 x {array_params.PITCH:g} um + {SEGMENT_GAP:g} um)"]
+    names = []
+    for number, segment in enumerate(driver.segments, 1):
+        unit = driver.units[segment.cells[0].model.lower()]
+        inner, outer = segment_in(number), segment_out(number)
+        replace(moved(segment.resistor, driver.input, inner))
+        replace(moved(segment.shunt_in, driver.input, inner, (0, 1)))
+        replace(moved(segment.shunt_out, driver.output, outer, (0, 1)))
+        added.append(line(f"Xarm_in{number}", driver.input, inner, ground, segment_length, segment_width))
+        names.append(f"Xarm_in{number}")
+        for cell in segment.cells:
+            replace(moved(moved(cell, segment.net, cell_in(cell), [unit.ports["in"]]),
+                          driver.output, cell_out(cell), [unit.ports["out"]]))
+            added.append(line(f"Xfeed_in_{cell.name.lower()}", segment.net, cell_in(cell), ground,
+                              unit_length, unit_width))
+            added.append(line(f"Xfeed_out_{cell.name.lower()}", cell_out(cell), outer, ground,
+                              unit_length, unit_width))
+            names += [f"Xfeed_in_{cell.name.lower()}", f"Xfeed_out_{cell.name.lower()}"]
+        added.append(line(f"Xarm_out{number}", outer, driver.output, ground, segment_length, segment_width))
+        names.append(f"Xarm_out{number}")
+    check_free(circuit, nets, names)
+    before[circuit.head] = ["* line-aware form of the driver, written by murpacells.extract line"]
+    before[circuit.end] = added
+
+    # UC: Q1 emitter and Cb through their paths
+    for unit in driver.units.values():
+        check_free(unit.circuit, ("e1", "e1_r", "b2c", "b2c_r"), ("Le1", "Re1", "Lcb", "Rcb"))
+        base = unit.base
+        replace(moved(unit.q1, "gnd", "e1", [2]))
+        replace(moved(unit.bypass, base.lower(), "b2c"))
+        before[unit.circuit.end] = [
+            f"* Q1 emitter to gnd, Metal3 and Metal4 plate to both ends: "
+            f"{emitter.henry * 1e12:.3g} pH, {emitter.ohms * 1e3:.3g} mOhm",
+            f"Le1 e1 e1_r {emitter.henry:.4g}",
+            f"Re1 e1_r gnd {emitter.ohms:.4g}",
+            f"* Cb to the Q2 base, Metal1 to Metal5 stack and Cb's plate: "
+            f"{bypass.henry * 1e12:.3g} pH, {bypass.ohms * 1e3:.3g} mOhm",
+            f"Lcb b2c b2c_r {bypass.henry:.4g}",
+            f"Rcb b2c_r {base} {bypass.ohms:.4g}",
+        ]
+
+    written, index = [], 0
+    while index < len(lines):
+        written += before.get(index, [])
+        if index in replaced:
+            index, new = replaced[index]
+            written.append(new)
+        else:
+            written.append(lines[index])
+            index += 1
+    inserted = len(names) + 4 * len(driver.units)
+    return LineAware("\n".join(written) + "\n", len(driver.segments), len(cells), inserted)
+
+
+def line_aware(text):
+    """The line-aware form of a driver netlist, as SPICE text."""
+    return build_line_aware(text).text
+
+
+def pulse_pairs(text):
+    """
+    The antiphase pulse pairs (name, node, node) of the line-aware form of a
+    driver netlist, as ngspice names the nodes inside the driver's instance.
+    text is the netlist that line_aware reads.
+    """
+    _, circuits = read_netlist(text)
+    driver = read_driver(circuits)
+    letters = [chr(ord("a") + index) for index in range(len(driver.segments))]
+    pairs = []
+    for letter, segment in zip(letters, driver.segments):
+        first, second = segment.cells
+        base = driver.units[first.model.lower()].q1_base.lower()
+        pairs.append((f"base_{letter}", f"{first.name.lower()}.{base}", f"{second.name.lower()}.{base}"))
+    for letter, segment in zip(letters, driver.segments):
+        pairs.append((f"collector_{letter}", cell_out(segment.cells[0]), cell_out(segment.cells[1])))
+    for kind, name in (("input", segment_in), ("output", segment_out)):
+        for index in range(len(letters) - 1):
+            pairs.append((f"{kind}_{letters[index]}{letters[index + 1]}", name(index + 1), name(index + 2)))
+    return pairs
+
+
+# --------------------------------------------------------------------------
 # Command line
 # --------------------------------------------------------------------------
 
+def line_main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m murpacells.extract line",
+                                     description="Write the line-aware form of a driver netlist.")
+    parser.add_argument("input", type=Path, metavar="IN")
+    parser.add_argument("output", type=Path, metavar="OUT")
+    arguments = parser.parse_args(argv)
+
+    output = arguments.output
+    output.unlink(missing_ok=True)
+    try:
+        try:
+            text = arguments.input.read_text()
+        except (OSError, UnicodeDecodeError) as error:
+            raise ExtractError(f"{arguments.input}: {getattr(error, 'strerror', None) or error}") from None
+        done = build_line_aware(text)
+    except (ExtractError, kit.KitError) as error:
+        print(f"line: FAIL, {error}", file=sys.stderr)
+        return 1
+
+    output.parent.mkdir(parents=True, exist_ok=True)
+    partial = output.with_suffix(".partial")
+    partial.write_text(done.text)
+    partial.replace(output)
+    print(f"{output}: {done.segments} segments, {done.cells} UCs, {done.inserted} elements inserted")
+    return 0
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["line"]:
+        return line_main(argv[1:])
+
     parser = argparse.ArgumentParser(prog="python3 -m murpacells.extract",
-                                     description="Extract cells that hold inductor2 with kpex, into build/extracted/.")
+                                     description="Extract cells that hold inductor2 with kpex, into build/extracted/.",
+                                     epilog="python3 -m murpacells.extract line IN OUT writes the line-aware "
+                                            "form of a driver netlist instead.")
     parser.add_argument("cells", nargs="+", metavar="CELL")
     parser.add_argument("--venv", type=Path, default=VENV, help="the kpex venv (default build/venv-kpex)")
     arguments = parser.parse_args(argv)

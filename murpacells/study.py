@@ -25,6 +25,18 @@ CORNERS = {
     "fast": ("bcs", "ff", 3.675, -40),
 }
 
+# the simulator options of signoff/driver.toml
+OPTIONS = "rshunt=1e9 vntol=1e-5"
+
+# Crossings the ranges allow: name, HBT and MOS corner, resistor and capacitor
+# corner, vcc, temperature
+CROSSINGS = {
+    "slow_cold":      ("wcs", "ss", "wcs", 3.325, -40),
+    "fast_hot":       ("bcs", "ff", "bcs", 3.325, 85),
+    "slow_fast_rc":   ("wcs", "ss", "bcs", 3.5,   27),
+    "fast_slow_rc":   ("bcs", "ff", "wcs", 3.5,   27),
+}
+
 # Each resonator design is resized in all three segments at once. The
 # resonators take two more factors near 1 to show where the peak leaves f0.
 FACTORS    = (0.5, 0.7, 1.4, 2.0)
@@ -57,8 +69,8 @@ def header(corner):
     except KeyError:
         raise StudyError(f"no corner {corner!r}; the corners are {', '.join(CORNERS)}") from None
     return [f".lib cornerHBT.lib hbt_{hbt}", f".lib cornerRES.lib res_{hbt}", f".lib cornerCAP.lib cap_{hbt}",
-            f".lib cornerMOSlv.lib mos_{mos}", f".param vdd={vdd}", f".temp {temp}",
-            f".include {BUILD / 'models' / 'passives.lib'}"]
+            f".lib cornerMOSlv.lib mos_{mos}", f".lib cornerMOShv.lib mos_{mos}", f".param vdd={vdd}",
+            f".temp {temp}", f".option {OPTIONS}", f".include {BUILD / 'models' / 'passives.lib'}"]
 
 
 def read(path):
@@ -454,6 +466,63 @@ def stability(driver, folder, jobs, corners=("tt", "slow", "fast")):
     return lines
 
 
+BIAS_PRINTS = """let ib2_ma = 1000*(@q.xdut.x1.xq2.qnpn13g2[ib] + @q.xdut.x2.xq2.qnpn13g2[ib] + @q.xdut.x3.xq2.qnpn13g2[ib] + @q.xdut.x4.xq2.qnpn13g2[ib] + @q.xdut.x5.xq2.qnpn13g2[ib] + @q.xdut.x6.xq2.qnpn13g2[ib])
+let ic1_ma = 1000*@q.xdut.x1.xq1.qnpn13g2[ic]
+let irep_ma = 1000*(@q.xdut.xbias.xqr1.qnpn13g2[ic] + @q.xdut.xbias.xqr2.qnpn13g2[ic] + @q.xdut.xbias.xqr3.qnpn13g2[ic] + @q.xdut.xbias.xqr4.qnpn13g2[ic])
+let dt_q1_k = v(xdut.x1.xq1.t)
+let dt_q2_k = v(xdut.x1.xq2.t)
+let dt_replica_k = v(xdut.xbias.xqr1.t)
+print ib2_ma ic1_ma irep_ma dt_q1_k dt_q2_k dt_replica_k""".splitlines()
+BIAS_NAMES = ("iq_ma", "vcas_v", "vb_v", "ib2_ma", "ic1_ma", "irep_ma", "dt_q1_k", "dt_q2_k", "dt_replica_k")
+REGULATOR = ("XQs1 ", "XQs2 ")
+
+
+def bias_prints(body):
+    """The quiescent deck with the device currents and temperatures, which need the schematic's names."""
+    found = [index for index, line in enumerate(body) if line.startswith("print iq_ma")]
+    if len(found) != 1:
+        raise StudyError("the quiescent deck has no single 'print iq_ma' line")
+    return [*body[:found[0] + 1], *BIAS_PRINTS, *body[found[0] + 1:]]
+
+
+def crossing_header(case):
+    hbt, mos, passive, vdd, temp = CROSSINGS[case]
+    return [f".lib cornerHBT.lib hbt_{hbt}", f".lib cornerRES.lib res_{passive}", f".lib cornerCAP.lib cap_{passive}",
+            f".lib cornerMOSlv.lib mos_{mos}", f".lib cornerMOShv.lib mos_{mos}", f".param vdd={vdd}",
+            f".temp {temp}", f".option {OPTIONS}", f".include {BUILD / 'models' / 'passives.lib'}"]
+
+
+def crossing_figures(case, driver, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    body = bias_prints(read(BUILD / "benches" / "quiescent.spice").splitlines())
+    deck = "\n".join([f"* quiescent study at {case}", *crossing_header(case), driver, *body[1:]]) + "\n"
+    return spice.figures(spice.run(deck, folder, timeout=600))
+
+
+def without_regulator(driver):
+    lines = driver.splitlines()
+    kept = [line for line in lines if not line.startswith(REGULATOR)]
+    if len(lines) - len(kept) != len(REGULATOR):
+        raise StudyError("the bias cell has no XQs1 and XQs2 to take out")
+    return "\n".join(kept) + "\n"
+
+
+def bias(driver, folder, jobs):
+    tasks = {}
+    for corner in CORNERS:
+        tasks[(corner, "regulated")] = lambda corner=corner: figures_of(
+            "quiescent", corner, driver, folder / corner, bias_prints)
+    tasks[("fast", "no_regulator")] = lambda: figures_of(
+        "quiescent", "fast", without_regulator(driver), folder / "fast_open", bias_prints)
+    for case in CROSSINGS:
+        tasks[(case, "regulated")] = lambda case=case: crossing_figures(case, driver, folder / case)
+    results = parallel(jobs, tasks)
+    lines = ["case regulator " + " ".join(BIAS_NAMES)]
+    for key, found in results.items():
+        lines.append(row(" ".join(key), found, BIAS_NAMES))
+    return lines
+
+
 def row(label, found, names):
     if "error" in found:
         return f"{label} error: {found['error']}"
@@ -471,7 +540,8 @@ def ensure(folder):
 # Command line
 # --------------------------------------------------------------------------
 
-SWEEPS = {"loadpull": loadpull, "inductors": inductors, "cells": cells, "timing": timing, "stability": stability}
+SWEEPS = {"loadpull": loadpull, "inductors": inductors, "cells": cells, "timing": timing, "stability": stability,
+          "bias": bias}
 
 
 def main(argv=None):

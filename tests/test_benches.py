@@ -96,3 +96,25 @@ def test_real_testbench_converts(tmp_path):
         assert f"Vcc_{size} vcc_{size} GND {{vdd}}" in deck
     assert not any("CACE" in line or line.startswith((".lib", ".temp")) for line in deck)
     assert "sp lin 1 28e9 28e9 1" in deck
+
+
+# --------------------------------------------------------------------------
+# Markers that a command bench expands at run time
+# --------------------------------------------------------------------------
+
+def test_run_time_marker_is_kept():
+    bench = (CASES / "good.spice").read_text().replace("op\n", "*@ pulse_line\nop\n", 1)
+    deck = benches.convert(bench, "small").splitlines()
+    assert deck.count("*@ pulse_line") == 1
+    assert deck.index("*@ pulse_line") > deck.index(".control")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".control\n", "*@ pulse_line\n.control\n", "outside the .control block"),
+    ("op\n", "*@ pulse_lines\nop\n", "is not '\\*@ lv_stress INSTANCE'"),
+    ("op\n", "*@ pulse_line extra\nop\n", "is not '\\*@ lv_stress INSTANCE'"),
+])
+def test_bad_run_time_marker_fails(old, new, message):
+    bench = (CASES / "good.spice").read_text().replace(old, new, 1)
+    with pytest.raises(benches.BenchError, match=message):
+        benches.convert(bench, "small")

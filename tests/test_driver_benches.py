@@ -17,11 +17,11 @@ ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "benches"
 
 TYPICAL = [".lib cornerHBT.lib hbt_typ", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ",
-           ".lib cornerMOSlv.lib mos_tt", ".param vdd=3.5", ".temp 27"]
+           ".lib cornerMOSlv.lib mos_tt", ".lib cornerMOShv.lib mos_tt", ".param vdd=3.5", ".temp 27",
+           ".option rshunt=1e9 vntol=1e-5"]
 
 # each source at its own terminal, as the benches count them
-SUPPLIES = ["--supply", "v(vcc_feed)", "i(vcc)", "--supply", "v(vcas_feed)", "i(vcas)",
-            "--supply", "v(bias)", "i(v.xbias.vsense)"]
+SUPPLIES = ["--supply", "v(vcc_feed)", "i(vcc)", "--supply", "v(iref_feed)", "i(viref)"]
 
 DB_TOLERANCE  = 0.2         # dB
 PAE_TOLERANCE = 1.0         # percentage points
@@ -222,8 +222,8 @@ def test_pae_counts_every_source_at_its_own_terminal(deck):
 
 @pytest.mark.parametrize("old, new, message", [
     ("-v(vcc_feed)*i(vcc)", "-v(vcc)*i(vcc)", "not a terminal of the source vcc"),
-    ("- v(bias)*i(v.xbias.vsense)", "", "no supply_w term for the feed from bias"),
-    ("- v(vcas_feed)*i(vcas)", "- v(vcas_feed)*i(vcas)*2", "is not '- v(node)*i(source)'"),
+    ("- v(iref_feed)*i(viref)", "", "no supply_w term for the feed from iref_feed"),
+    ("- v(iref_feed)*i(viref)", "- v(iref_feed)*i(viref)*2", "is not '- v(node)*i(source)'"),
     ("*i(vcc)", "*i(vdd)", "no source vdd"),
     ("let supply_w", "let supply", "supply_w 0 times"),
 ])
@@ -331,19 +331,19 @@ def test_pae_still_rising_withholds_only_the_peak(tmp_path):
 def test_pae_peak_and_sag_by_hand(tmp_path):
     """
     A tanh stand-in that draws 40 mA plus 0.18 A/V^2 times v(rf_in)^2 from vcc peaks in PAE
-    inside the sweep. PAE counts 3.5 V at the source's terminal, the 1 mA into vcas at
-    1.9 V and the bias stand-in's 8 mA at v(bias), and the sag is that current's rise
-    through the 0.1 ohm of the bond wire.
+    inside the sweep. PAE counts 3.5 V at the source's terminal and the 100 uA of iref
+    at v(iref_feed), and the sag is that current's rise through the 0.1 ohm of the
+    bond wire.
     """
     printed = run_deck(tmp_path, "efficiency", standin(draw=0.18))
     pins = standin_levels(tmp_path / "efficiency.sched")
-    bias_v = float(np.mean(spectrum.read_waveforms(tmp_path / "efficiency.wave").column("v(bias)")))
+    iref_v = float(np.mean(spectrum.read_waveforms(tmp_path / "efficiency.wave").column("v(iref_feed)")))
 
     values = []
     for pin in pins:
         available = 1e-3 * 10 ** (pin / 10)
         current = 0.04 + 0.18 * 100 * available / 2
-        pdc = 3.5 * current + 1.9 * 1e-3 + bias_v * 8e-3
+        pdc = 3.5 * current + iref_v * 100e-6
         values.append(100 * (1e-3 * 10 ** (fundamental_dbm(tanh_shape(), pin) / 10) - available) / pdc)
     peak = values.index(max(values))
     assert 0 < peak < len(pins) - 1
@@ -414,5 +414,5 @@ def test_twotone_testbench_converts(tmp_path, spacing):
 
     assert deck[0] == "* twotone testbench"
     assert f"let spacing_hz         = {spacing}" in deck
-    assert "xdut rf_in rf_out vcc iref vcas GND driver" in deck
+    assert "xdut rf_in rf_out vcc iref GND driver" in deck
     assert not any("CACE" in line for line in deck)

@@ -57,14 +57,27 @@ def differences(found, expected):
 # --------------------------------------------------------------------------
 
 def test_driver_ports_in_order(driver):
-    assert re.search(r"(?im)^\.subckt driver rf_in rf_out vcc iref vcas gnd\s*$", driver)
+    assert re.search(r"(?im)^\.subckt driver rf_in rf_out vcc iref gnd\s*$", driver)
 
 
 def test_driver_holds_the_listing(driver):
     found = schematic.instances(body(driver, "driver"))
     expected = schematic.instances((CASES / "driver_listing.spice").read_text())
+    assert len(expected) == 27
+    assert differences(found, expected) == []
+
+
+def test_bias_holds_the_listing(driver):
+    found = schematic.instances(body(driver, "bias"))
+    expected = schematic.instances((CASES / "bias_listing.spice").read_text())
     assert len(expected) == 26
     assert differences(found, expected) == []
+
+
+def test_bias_listing_check_catches_an_edit(driver):
+    text = body(driver, "bias").replace("XQs2 vcas s gnd gnd npn13G2 Nx=10", "XQs2 vcas s gnd gnd npn13G2 Nx=8", 1)
+    expected = schematic.instances((CASES / "bias_listing.spice").read_text())
+    assert any("xqs2 has nx=8" in problem.lower() for problem in differences(schematic.instances(text), expected))
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -85,6 +98,7 @@ def test_listing_check_catches_an_edit(driver, old, new, message):
 
 def test_driver_names_its_subcircuits(driver):
     assert schematic.wanted(driver) == ["damped_bypass_l", "damped_bypass_m", "damped_bypass_s", "hbt_cell_l"]
+    assert "bias" in schematic.defined(driver)
 
 
 # --------------------------------------------------------------------------

@@ -3,6 +3,7 @@
 # ==========================================================================
 
 import math
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -311,3 +312,38 @@ def test_one_thread_goes_after_the_control_line():
 def test_one_thread_without_one_control_line_fails(body):
     with pytest.raises(study.StudyError, match="control"):
         study.one_thread(body)
+
+
+# --------------------------------------------------------------------------
+# Bias study
+# --------------------------------------------------------------------------
+
+def test_bias_prints_follow_the_quiescent_figures():
+    body = ["* quiescent testbench", "op", "print iq_ma vcas_v vb_v", ".endc"]
+    edited = study.bias_prints(body)
+    assert edited[:3] == body[:3]
+    assert edited[3].startswith("let ib2_ma") and edited[-1] == ".endc"
+
+
+@pytest.mark.parametrize("body", [["op", ".endc"], ["print iq_ma", "print iq_ma vcas_v"]])
+def test_bias_prints_need_one_print_line(body):
+    with pytest.raises(study.StudyError, match="single 'print iq_ma'"):
+        study.bias_prints(body)
+
+
+def test_regulator_is_taken_out():
+    driver = ".subckt bias vcas s gnd\nXQs1 vcas s gnd gnd npn13G2 Nx=10\nXQs2 vcas s gnd gnd npn13G2 Nx=10\nXR2 s gnd gnd rhigh\n.ends\n"
+    assert study.without_regulator(driver) == ".subckt bias vcas s gnd\nXR2 s gnd gnd rhigh\n.ends\n"
+    with pytest.raises(study.StudyError, match="no XQs1 and XQs2"):
+        study.without_regulator(driver.replace("XQs2", "XQt2"))
+
+
+def test_study_header_loads_both_mos_libraries():
+    lines = study.header("fast")
+    assert ".lib cornerMOSlv.lib mos_ff" in lines and ".lib cornerMOShv.lib mos_ff" in lines
+    assert f".option {study.OPTIONS}" in lines
+
+
+def test_study_options_are_signoffs():
+    configuration = tomllib.loads((Path(__file__).resolve().parents[1] / "signoff" / "driver.toml").read_text())
+    assert configuration["spice"]["options"] == study.OPTIONS

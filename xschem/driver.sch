@@ -12,8 +12,7 @@ C {devices/ipin.sym} -200 -120 0 0 {name=p1 lab=rf_in}
 C {devices/opin.sym} -200 -80 0 0 {name=p2 lab=rf_out}
 C {devices/iopin.sym} -200 -40 0 0 {name=p3 lab=vcc}
 C {devices/ipin.sym} -200 0 0 0 {name=p4 lab=iref}
-C {devices/ipin.sym} -200 40 0 0 {name=p5 lab=vcas}
-C {devices/iopin.sym} -200 80 0 0 {name=p6 lab=gnd}
+C {devices/iopin.sym} -200 40 0 0 {name=p6 lab=gnd}
 T {input pi} 40 -200 0 0 0.4 0.4 {}
 C {sg13g2_pr/inductor.sym} 60 0 0 0 {name=Li
 device=inductor2
@@ -50,7 +49,7 @@ m=1}
 N 340 -30 340 -50 {lab=core_in}
 C {devices/lab_pin.sym} 340 -50 1 0 {name=l6 sig_type=std_logic lab=core_in}
 N 340 30 340 50 {lab=iref}
-C {devices/lab_pin.sym} 340 50 3 0 {name=l7 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 340 50 3 0 {name=l7 sig_type=std_logic lab=vb}
 N 370 30 390 30 {lab=gnd}
 C {devices/lab_pin.sym} 390 30 2 0 {name=l8 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/inductor.sym} 440 0 0 0 {name=Lin2
@@ -64,7 +63,7 @@ m=1}
 N 440 -30 440 -50 {lab=core_in}
 C {devices/lab_pin.sym} 440 -50 1 0 {name=l9 sig_type=std_logic lab=core_in}
 N 440 30 440 50 {lab=iref}
-C {devices/lab_pin.sym} 440 50 3 0 {name=l10 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 440 50 3 0 {name=l10 sig_type=std_logic lab=vb}
 N 470 30 490 30 {lab=gnd}
 C {devices/lab_pin.sym} 490 30 2 0 {name=l11 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/inductor.sym} 540 0 0 0 {name=Lin3
@@ -78,7 +77,7 @@ m=1}
 N 540 -30 540 -50 {lab=core_in}
 C {devices/lab_pin.sym} 540 -50 1 0 {name=l12 sig_type=std_logic lab=core_in}
 N 540 30 540 50 {lab=iref}
-C {devices/lab_pin.sym} 540 50 3 0 {name=l13 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 540 50 3 0 {name=l13 sig_type=std_logic lab=vb}
 N 570 30 590 30 {lab=gnd}
 C {devices/lab_pin.sym} 590 30 2 0 {name=l14 sig_type=std_logic lab=gnd}
 T {segment A} 640 -200 0 0 0.4 0.4 {}
@@ -241,10 +240,10 @@ N 2660 30 2660 50 {lab=gnd}
 C {devices/lab_pin.sym} 2660 50 3 0 {name=l57 sig_type=std_logic lab=gnd}
 N 2690 30 2710 30 {lab=gnd}
 C {devices/lab_pin.sym} 2710 30 2 0 {name=l58 sig_type=std_logic lab=gnd}
-T {bias bypass} 40 240 0 0 0.4 0.4 {}
+T {bias line and supply bypasses} 40 240 0 0 0.4 0.4 {}
 C {damped_bypass.sym} 80 400 0 0 {name=xbb cell=damped_bypass_m}
 N 80 340 80 320 {lab=iref}
-C {devices/lab_pin.sym} 80 320 1 0 {name=l59 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 80 320 1 0 {name=l59 sig_type=std_logic lab=vb}
 N 80 460 80 480 {lab=gnd}
 C {devices/lab_pin.sym} 80 480 3 0 {name=l60 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rppd.sym} 260 360 0 0 {name=Rbb
@@ -256,7 +255,7 @@ l=0.5e-6
 b=0
 m=10}
 N 260 330 260 310 {lab=iref}
-C {devices/lab_pin.sym} 260 310 1 0 {name=l61 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 260 310 1 0 {name=l61 sig_type=std_logic lab=vb}
 N 260 390 260 410 {lab=cold_b}
 C {devices/lab_pin.sym} 260 410 3 0 {name=l62 sig_type=std_logic lab=cold_b}
 C {sg13g2_pr/cap_cmim.sym} 260 480 0 0 {name=Cbb
@@ -301,5 +300,10 @@ N 880 340 880 320 {lab=vcas}
 C {devices/lab_pin.sym} 880 320 1 0 {name=l71 sig_type=std_logic lab=vcas}
 N 880 460 880 480 {lab=gnd}
 C {devices/lab_pin.sym} 880 480 3 0 {name=l72 sig_type=std_logic lab=gnd}
-T {vcas is a port only until the bias cell's cascode regulator is drawn.
-Until then iref carries the Q1 base bias node, fed by the testbench.} 1060 320 0 0 0.3 0.3 {}
+T {base bias and cascode regulator} 1060 240 0 0 0.4 0.4 {}
+C {bias.sym} 1140 400 0 0 {name=xbias}
+C {devices/lab_pin.sym} 1060 380 0 0 {name=l73 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 1060 420 0 0 {name=l74 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 1220 380 2 0 {name=l75 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 1220 420 2 0 {name=l76 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 1140 460 3 0 {name=l77 sig_type=std_logic lab=gnd}

@@ -10,7 +10,7 @@ S {}
 E {}
 T {Each drive level is held 11 ns for the self-heating to settle, then measured over 14 periods.} -40 -520 0 0 0.3 0.3 {}
 T {Supplies reach the chip through the bond-wire model, fed through 1nH so that each level sees a settled supply.
-The bias stand-in and the ideal cascode source give way to the bias cell.} -40 -420 0 0 0.3 0.3 {}
+iref is a 100 uA source fed the same way, with a 0 V source that reads its current.} -40 -420 0 0 0.3 0.3 {}
 C {devices/vsource.sym} 0 -200 0 0 {name=Vcc value=CACE\{vdd\} savecurrent=false}
 N 0 -230 0 -250 {lab=vcc_feed}
 C {devices/lab_pin.sym} 0 -250 1 0 {name=p1 sig_type=std_logic lab=vcc_feed}
@@ -21,24 +21,19 @@ N 140 -280 120 -280 {lab=vcc_feed}
 C {devices/lab_pin.sym} 120 -280 0 0 {name=p2 sig_type=std_logic lab=vcc_feed}
 N 260 -280 280 -280 {lab=vcc}
 C {devices/lab_pin.sym} 280 -280 2 0 {name=p3 sig_type=std_logic lab=vcc}
-C {devices/vsource.sym} 0 0 0 0 {name=Vcas value=1.9 savecurrent=false}
-N 0 -30 0 -50 {lab=vcas_feed}
-C {devices/lab_pin.sym} 0 -50 1 0 {name=p4 sig_type=std_logic lab=vcas_feed}
-N 0 30 0 50 {lab=GND}
-C {devices/gnd.sym} 0 50 0 0 {name=l2 lab=GND}
-C {bondwire.sym} 200 -80 0 0 {name=xw_vcas feed=1n}
-N 140 -80 120 -80 {lab=vcas_feed}
-C {devices/lab_pin.sym} 120 -80 0 0 {name=p5 sig_type=std_logic lab=vcas_feed}
-N 260 -80 280 -80 {lab=vcas}
-C {devices/lab_pin.sym} 280 -80 2 0 {name=p6 sig_type=std_logic lab=vcas}
-C {bias_standin.sym} 0 160 0 0 {name=xbias}
-N 60 160 80 160 {lab=bias}
-C {devices/lab_pin.sym} 80 160 2 0 {name=p7 sig_type=std_logic lab=bias}
-N 0 200 0 220 {lab=GND}
-C {devices/gnd.sym} 0 220 0 0 {name=l3 lab=GND}
-C {bondwire.sym} 200 120 0 0 {name=xw_bias feed=1n}
-N 140 120 120 120 {lab=bias}
-C {devices/lab_pin.sym} 120 120 0 0 {name=p8 sig_type=std_logic lab=bias}
+C {devices/vsource.sym} 0 0 0 0 {name=Viref value=0 savecurrent=false}
+N 0 -30 0 -50 {lab=iref_feed}
+C {devices/lab_pin.sym} 0 -50 1 0 {name=p4 sig_type=std_logic lab=iref_feed}
+N 0 30 0 50 {lab=iref_src}
+C {devices/lab_pin.sym} 0 50 3 0 {name=p5 sig_type=std_logic lab=iref_src}
+C {devices/isource.sym} 0 160 2 0 {name=Iref value=100u}
+N 0 130 0 110 {lab=iref_src}
+C {devices/lab_pin.sym} 0 110 1 0 {name=p6 sig_type=std_logic lab=iref_src}
+N 0 190 0 210 {lab=GND}
+C {devices/gnd.sym} 0 210 0 0 {name=l3 lab=GND}
+C {bondwire.sym} 200 120 0 0 {name=xw_iref feed=1n}
+N 140 120 120 120 {lab=iref_feed}
+C {devices/lab_pin.sym} 120 120 0 0 {name=p8 sig_type=std_logic lab=iref_feed}
 N 260 120 280 120 {lab=iref}
 C {devices/lab_pin.sym} 280 120 2 0 {name=p9 sig_type=std_logic lab=iref}
 C {devices/vsource.sym} 420 160 0 0 {name=Vamp value="PWL(0 0 1 0)" savecurrent=false}
@@ -65,8 +60,6 @@ N 860 -80 860 -120 {lab=vcc}
 C {devices/lab_pin.sym} 860 -120 1 0 {name=p16 sig_type=std_logic lab=vcc}
 N 900 -80 900 -100 {lab=iref}
 C {devices/lab_pin.sym} 900 -100 1 0 {name=p17 sig_type=std_logic lab=iref}
-N 940 -80 940 -120 {lab=vcas}
-C {devices/lab_pin.sym} 940 -120 1 0 {name=p18 sig_type=std_logic lab=vcas}
 N 900 80 900 100 {lab=GND}
 C {devices/gnd.sym} 900 100 0 0 {name=l6 lab=GND}
 C {devices/res.sym} 1100 160 0 0 {name=Rload value=50 m=1}
@@ -142,7 +135,7 @@ set wr_singlescale
 unset wr_vecnames
 wrdata CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.sched window_start_s window_length_s
 
-save v(rf_out) v(vcc) v(vcc_feed) i(vcc) v(bias) i(v.xbias.vsense) v(vcas_feed) i(vcas)
+save v(rf_out) v(vcc) v(vcc_feed) i(vcc) v(iref_feed) i(viref)
 
 * The grid step is written out because $& prints six digits, and linearize takes it from tran.
 let stop_s = levels*segment_steps*step
@@ -155,10 +148,10 @@ linearize
 set polydegree = 3
 let out_v = interpolate(\{$raw_plot\}.v(rf_out))
 set wr_vecnames
-wrdata CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.wave out_v v(vcc) v(vcc_feed) i(vcc) v(bias) i(v.xbias.vsense) v(vcas_feed) i(vcas)
+wrdata CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.wave out_v v(vcc) v(vcc_feed) i(vcc) v(iref_feed) i(viref)
 
 * DC power of every source at its own terminal, not at the chip side of the bond wire
-let supply_w = -v(vcc_feed)*i(vcc) - v(vcas_feed)*i(vcas) - v(bias)*i(v.xbias.vsense)
+let supply_w = -v(vcc_feed)*i(vcc) - v(iref_feed)*i(viref)
 let chip_v = v(vcc)
 
 * fundamental, DC power and on-chip supply in each window

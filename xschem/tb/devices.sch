@@ -10,7 +10,7 @@ S {}
 E {}
 T {The compression drive, carried to 5 dB past the nominal 1 dB point. Figures from inner nets live here only.} -40 -520 0 0 0.3 0.3 {}
 T {Supplies reach the chip through the bond-wire model, fed through 1nH so that each level sees a settled supply.
-The bias stand-in and the ideal cascode source give way to the bias cell.} -40 -420 0 0 0.3 0.3 {}
+iref is a 100 uA source fed the same way, with a 0 V source that reads its current.} -40 -420 0 0 0.3 0.3 {}
 C {devices/vsource.sym} 0 -200 0 0 {name=Vcc value=CACE\{vdd\} savecurrent=false}
 N 0 -230 0 -250 {lab=vcc_feed}
 C {devices/lab_pin.sym} 0 -250 1 0 {name=p1 sig_type=std_logic lab=vcc_feed}
@@ -21,24 +21,19 @@ N 140 -280 120 -280 {lab=vcc_feed}
 C {devices/lab_pin.sym} 120 -280 0 0 {name=p2 sig_type=std_logic lab=vcc_feed}
 N 260 -280 280 -280 {lab=vcc}
 C {devices/lab_pin.sym} 280 -280 2 0 {name=p3 sig_type=std_logic lab=vcc}
-C {devices/vsource.sym} 0 0 0 0 {name=Vcas value=1.9 savecurrent=false}
-N 0 -30 0 -50 {lab=vcas_feed}
-C {devices/lab_pin.sym} 0 -50 1 0 {name=p4 sig_type=std_logic lab=vcas_feed}
-N 0 30 0 50 {lab=GND}
-C {devices/gnd.sym} 0 50 0 0 {name=l2 lab=GND}
-C {bondwire.sym} 200 -80 0 0 {name=xw_vcas feed=1n}
-N 140 -80 120 -80 {lab=vcas_feed}
-C {devices/lab_pin.sym} 120 -80 0 0 {name=p5 sig_type=std_logic lab=vcas_feed}
-N 260 -80 280 -80 {lab=vcas}
-C {devices/lab_pin.sym} 280 -80 2 0 {name=p6 sig_type=std_logic lab=vcas}
-C {bias_standin.sym} 0 160 0 0 {name=xbias}
-N 60 160 80 160 {lab=bias}
-C {devices/lab_pin.sym} 80 160 2 0 {name=p7 sig_type=std_logic lab=bias}
-N 0 200 0 220 {lab=GND}
-C {devices/gnd.sym} 0 220 0 0 {name=l3 lab=GND}
-C {bondwire.sym} 200 120 0 0 {name=xw_bias feed=1n}
-N 140 120 120 120 {lab=bias}
-C {devices/lab_pin.sym} 120 120 0 0 {name=p8 sig_type=std_logic lab=bias}
+C {devices/vsource.sym} 0 0 0 0 {name=Viref value=0 savecurrent=false}
+N 0 -30 0 -50 {lab=iref_feed}
+C {devices/lab_pin.sym} 0 -50 1 0 {name=p4 sig_type=std_logic lab=iref_feed}
+N 0 30 0 50 {lab=iref_src}
+C {devices/lab_pin.sym} 0 50 3 0 {name=p5 sig_type=std_logic lab=iref_src}
+C {devices/isource.sym} 0 160 2 0 {name=Iref value=100u}
+N 0 130 0 110 {lab=iref_src}
+C {devices/lab_pin.sym} 0 110 1 0 {name=p6 sig_type=std_logic lab=iref_src}
+N 0 190 0 210 {lab=GND}
+C {devices/gnd.sym} 0 210 0 0 {name=l3 lab=GND}
+C {bondwire.sym} 200 120 0 0 {name=xw_iref feed=1n}
+N 140 120 120 120 {lab=iref_feed}
+C {devices/lab_pin.sym} 120 120 0 0 {name=p8 sig_type=std_logic lab=iref_feed}
 N 260 120 280 120 {lab=iref}
 C {devices/lab_pin.sym} 280 120 2 0 {name=p9 sig_type=std_logic lab=iref}
 C {devices/vsource.sym} 420 160 0 0 {name=Vamp value="PWL(0 0 1 0)" savecurrent=false}
@@ -65,8 +60,6 @@ N 860 -80 860 -120 {lab=vcc}
 C {devices/lab_pin.sym} 860 -120 1 0 {name=p16 sig_type=std_logic lab=vcc}
 N 900 -80 900 -100 {lab=iref}
 C {devices/lab_pin.sym} 900 -100 1 0 {name=p17 sig_type=std_logic lab=iref}
-N 940 -80 940 -120 {lab=vcas}
-C {devices/lab_pin.sym} 940 -120 1 0 {name=p18 sig_type=std_logic lab=vcas}
 N 900 80 900 100 {lab=GND}
 C {devices/gnd.sym} 900 100 0 0 {name=l6 lab=GND}
 C {devices/res.sym} 1100 160 0 0 {name=Rload value=50 m=1}
@@ -139,7 +132,7 @@ set wr_singlescale
 unset wr_vecnames
 wrdata CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.sched window_start_s window_length_s
 
-save v(rf_out) v(vcc) v(vcc_feed) i(vcc) v(bias) i(v.xbias.vsense) v(vcas_feed) i(vcas) v(xdut.x1.c1) v(xdut.x2.c1) v(xdut.x3.c1) v(xdut.x4.c1) v(xdut.x5.c1) v(xdut.x6.c1) v(xdut.core_out) v(vcas)
+save v(rf_out) v(vcc) v(vcc_feed) i(vcc) v(iref_feed) i(viref) v(xdut.x1.c1) v(xdut.x2.c1) v(xdut.x3.c1) v(xdut.x4.c1) v(xdut.x5.c1) v(xdut.x6.c1) v(xdut.core_out) v(xdut.vcas)
 
 * The grid step is written out because $& prints six digits, and linearize takes it from tran.
 let stop_s = levels*segment_steps*step
@@ -192,9 +185,9 @@ set q2_vce_peak_text = $&q2_vce_peak_v
 * raw nodes on the uniform grid
 linearize
 set wr_vecnames
-wrdata CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.wave v(rf_out) v(vcc) v(vcc_feed) i(vcc) v(bias) i(v.xbias.vsense) v(vcas_feed) i(vcas)
+wrdata CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.wave v(rf_out) v(vcc) v(vcc_feed) i(vcc) v(iref_feed) i(viref)
 let out_v = v(rf_out)
-let vcas_v = v(vcas)
+let vcas_v = v(xdut.vcas)
 
 * fundamental and cascode node mean in each window
 let vcas_mean_v = vector(levels)

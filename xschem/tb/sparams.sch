@@ -20,28 +20,22 @@ N 100 -260 80 -260 {lab=vsupply}
 C {devices/lab_pin.sym} 80 -260 0 0 {name=p3 sig_type=std_logic lab=vsupply}
 N 220 -260 240 -260 {lab=vcc}
 C {devices/lab_pin.sym} 240 -260 2 0 {name=p4 sig_type=std_logic lab=vcc}
-T {iref, replica bias stand-in} 320 -360 0 0 0.4 0.4 {}
-C {bias_standin.sym} 380 -260 0 0 {name=xbias}
-N 440 -260 460 -260 {lab=bias}
-C {devices/lab_pin.sym} 460 -260 2 0 {name=p5 sig_type=std_logic lab=bias}
-N 380 -220 380 -200 {lab=GND}
-C {devices/gnd.sym} 380 -200 0 0 {name=l6 lab=GND}
+T {iref, 100 uA with a 0 V source that reads its current} 320 -360 0 0 0.4 0.4 {}
+C {devices/isource.sym} 380 -200 2 0 {name=Iref value=100u}
+N 380 -170 380 -150 {lab=GND}
+C {devices/gnd.sym} 380 -150 0 0 {name=l6 lab=GND}
+N 380 -230 380 -250 {lab=iref_src}
+C {devices/lab_pin.sym} 380 -250 1 0 {name=p5 sig_type=std_logic lab=iref_src}
+C {devices/vsource.sym} 380 -320 0 0 {name=Viref value=0 savecurrent=false}
+N 380 -290 380 -270 {lab=iref_src}
+C {devices/lab_pin.sym} 380 -270 3 0 {name=p9 sig_type=std_logic lab=iref_src}
+N 380 -350 380 -370 {lab=iref_feed}
+C {devices/lab_pin.sym} 380 -370 1 0 {name=p10 sig_type=std_logic lab=iref_feed}
 C {bondwire.sym} 560 -260 0 0 {name=xw_iref}
-N 500 -260 480 -260 {lab=bias}
-C {devices/lab_pin.sym} 480 -260 0 0 {name=p7 sig_type=std_logic lab=bias}
+N 500 -260 480 -260 {lab=iref_feed}
+C {devices/lab_pin.sym} 480 -260 0 0 {name=p7 sig_type=std_logic lab=iref_feed}
 N 620 -260 640 -260 {lab=iref}
 C {devices/lab_pin.sym} 640 -260 2 0 {name=p8 sig_type=std_logic lab=iref}
-T {vcas, ideal until the cascode regulator exists} 720 -360 0 0 0.4 0.4 {}
-C {devices/vsource.sym} 760 -240 0 0 {name=Vcas value=1.9 savecurrent=false}
-N 760 -270 760 -290 {lab=vcas_supply}
-C {devices/lab_pin.sym} 760 -290 1 0 {name=p9 sig_type=std_logic lab=vcas_supply}
-N 760 -210 760 -190 {lab=GND}
-C {devices/gnd.sym} 760 -190 0 0 {name=l10 lab=GND}
-C {bondwire.sym} 920 -260 0 0 {name=xw_vcas}
-N 860 -260 840 -260 {lab=vcas_supply}
-C {devices/lab_pin.sym} 840 -260 0 0 {name=p11 sig_type=std_logic lab=vcas_supply}
-N 980 -260 1000 -260 {lab=vcas}
-C {devices/lab_pin.sym} 1000 -260 2 0 {name=p12 sig_type=std_logic lab=vcas}
 C {devices/vsource.sym} 200 80 0 0 {name=Vp1 value="dc 0 ac 1 portnum 1 z0 50" savecurrent=false}
 N 200 50 200 30 {lab=rf_in}
 C {devices/lab_pin.sym} 200 30 1 0 {name=p13 sig_type=std_logic lab=rf_in}
@@ -56,8 +50,6 @@ N 460 -40 460 -60 {lab=vcc}
 C {devices/lab_pin.sym} 460 -60 1 0 {name=p17 sig_type=std_logic lab=vcc}
 N 500 -40 500 -60 {lab=iref}
 C {devices/lab_pin.sym} 500 -60 1 0 {name=p18 sig_type=std_logic lab=iref}
-N 540 -40 540 -60 {lab=vcas}
-C {devices/lab_pin.sym} 540 -60 1 0 {name=p19 sig_type=std_logic lab=vcas}
 N 500 120 500 140 {lab=GND}
 C {devices/gnd.sym} 500 140 0 0 {name=l20 lab=GND}
 C {devices/vsource.sym} 800 80 0 0 {name=Vp2 value="dc 0 ac 1 portnum 2 z0 50" savecurrent=false}

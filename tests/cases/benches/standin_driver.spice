@@ -9,7 +9,7 @@
 Bc1 c1 gnd v = {level} + {swing}*sin(6.283185307179586*28e9*time)
 .ends
 
-.subckt driver rf_in rf_out vcc iref vcas gnd
+.subckt driver rf_in rf_out vcc iref gnd
 
 * matched input, memoryless gain stage, 50 ohm output
 Rin   rf_in gnd 50
@@ -25,9 +25,9 @@ Bvcc    vcc gnd i = 40m + {draw}*v(envelope)
 Cbypass vcc bypass 20p
 Rbypass bypass gnd 2
 
-* bias loads
-Ivcas vcas gnd 1m
-Riref iref gnd 1meg
+* bias: iref into a diode-like load, the cascode node held at 1.9 V
+Riref iref gnd 5k
+Vvcas vcas gnd 1.9
 
 * collector nodes of the six cells, Q2 from core_out to c1
 Vcore core_out gnd {core_v}

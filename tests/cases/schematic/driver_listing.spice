@@ -3,9 +3,9 @@
 * input pi
 XLi    rf_in    gnd      gnd inductor2 w=5e-6  s=2.1e-6 d=69.3e-6  nr_r=1 m=1
 XCi    rf_in    core_in      cap_cmim  w=10.9e-6 l=10.9e-6 m=1
-XLin1  core_in  iref     gnd inductor2 w=5e-6  s=2.1e-6 d=60.1e-6  nr_r=1 m=1
-XLin2  core_in  iref     gnd inductor2 w=5e-6  s=2.1e-6 d=60.1e-6  nr_r=1 m=1
-XLin3  core_in  iref     gnd inductor2 w=5e-6  s=2.1e-6 d=60.1e-6  nr_r=1 m=1
+XLin1  core_in  vb       gnd inductor2 w=5e-6  s=2.1e-6 d=60.1e-6  nr_r=1 m=1
+XLin2  core_in  vb       gnd inductor2 w=5e-6  s=2.1e-6 d=60.1e-6  nr_r=1 m=1
+XLin3  core_in  vb       gnd inductor2 w=5e-6  s=2.1e-6 d=60.1e-6  nr_r=1 m=1
 
 * core, segments A, B and C
 XRsa   core_in  seg_a    gnd rppd      w=11.1e-6 l=0.5e-6 m=1 b=0
@@ -25,11 +25,14 @@ XLout3 core_out vcc      gnd inductor2 w=10e-6 s=2.1e-6 d=124.3e-6 nr_r=1 m=1
 XCo    core_out rf_out       cap_cmim  w=8.8e-6 l=8.8e-6 m=1
 XLo    rf_out   gnd      gnd inductor2 w=10e-6 s=2.1e-6 d=86.5e-6  nr_r=1 m=1
 
-* bias bypass
-xbb    iref     gnd          damped_bypass_m
+* bias line and supply bypasses
+xbb    vb       gnd          damped_bypass_m
 xbv    vcc      gnd          damped_bypass_l
 xbc    vcas     gnd          damped_bypass_s
-XRbb   iref     cold_b   gnd rppd      w=20e-6 l=0.5e-6 m=10 b=0
+XRbb   vb       cold_b   gnd rppd      w=20e-6 l=0.5e-6 m=10 b=0
 XCbb   cold_b   gnd          cap_cmim  w=25e-6 l=25e-6 m=16
 XRbv   vcc      cold_v   gnd rppd      w=20e-6 l=0.5e-6 m=10 b=0
 XCbv   cold_v   gnd          cap_cmim  w=25e-6 l=25e-6 m=16
+
+* base bias and cascode regulator
+xbias  vcc      iref     vb   vcas gnd bias
