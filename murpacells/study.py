@@ -523,6 +523,79 @@ def bias(driver, folder, jobs):
     return lines
 
 
+# Damping resistors, each replaced in turn by a metal short: instance name and
+# the subcircuit that holds it
+DAMPING = {
+    "Rd":     ("XRd", "hbt_cell_l"),
+    "Rb2":    ("XRb2", "hbt_cell_l"),
+    "Rs":     ("XRs", "hbt_cell_l"),
+    "Rsa-c":  (("XRsa", "XRsb", "XRsc"), "driver"),
+    "Rbb":    ("XRbb", "driver"),
+    "Rbv":    ("XRbv", "driver"),
+    "Rx":     ("XRx", "bias"),
+    "xbc R":  ("XR", "damped_bypass_s"),
+    "xbb R":  ("XR", "damped_bypass_m"),
+    "xbv R":  ("XR", "damped_bypass_l"),
+}
+SHORT      = "1e-3"        # ohm, the metal short
+CB_EXTRA   = "20p"         # H, in series with each Cb
+
+
+def subcircuit_span(lines, name):
+    starts = [index for index, line in enumerate(lines) if re.match(rf"(?i)\.subckt\s+{re.escape(name)}\s", line)]
+    if len(starts) != 1:
+        raise StudyError(f"the netlist holds {len(starts)} definitions of {name}, not one")
+    end = next((index for index in range(starts[0], len(lines)) if re.match(r"(?i)\.ends\b", lines[index])), None)
+    if end is None:
+        raise StudyError(f"the subcircuit {name} has no .ends")
+    return starts[0], end
+
+
+def short_elements(netlist, names, cell):
+    """The netlist with each named two-terminal element of the cell replaced by a metal short."""
+    names = (names,) if isinstance(names, str) else names
+    lines = netlist.splitlines()
+    start, end = subcircuit_span(lines, cell)
+    for name in names:
+        found = [index for index in range(start, end) if lines[index].split()[:1] == [name]]
+        if len(found) != 1:
+            raise StudyError(f"{cell} holds {len(found)} elements named {name}, not one")
+        words = lines[found[0]].split()
+        lines[found[0]] = f"R{name[1:]}_short {words[1]} {words[2]} {SHORT}"
+    return "\n".join(lines) + "\n"
+
+
+def cb_inductance(netlist, inductance=CB_EXTRA, cell="hbt_cell_l"):
+    """The netlist with an inductor in series with the unit cell's Cb, at the Q2 base."""
+    lines = netlist.splitlines()
+    start, end = subcircuit_span(lines, cell)
+    found = [index for index in range(start, end) if lines[index].split()[:3] == ["XCb", "cb", "b2"]]
+    if len(found) != 1:
+        raise StudyError(f"{cell} has no single 'XCb cb b2' line")
+    words = lines[found[0]].split()
+    lines[found[0]] = " ".join([words[0], words[1], "b2_series", *words[3:]])
+    lines.insert(found[0] + 1, f"Lcb_series b2_series b2 {inductance}")
+    return "\n".join(lines) + "\n"
+
+
+def damping(driver, folder, jobs, corners=("tt", "slow", "fast")):
+    variants = {"design": driver, "20 pH per Cb": cb_inductance(driver)}
+    for label, (names, cell) in DAMPING.items():
+        variants[f"{label} shorted"] = short_elements(driver, names, cell)
+    tasks = {}
+    for label, netlist in variants.items():
+        for corner in corners:
+            slug = re.sub(r"\W+", "_", label)
+            tasks[(corner, label)] = lambda corner=corner, netlist=netlist, slug=slug: figures_of(
+                "sparams", corner, netlist, folder / f"{corner}_{slug}", one_thread)
+    results = parallel(jobs, tasks)
+    names = ("mu_min", "f_mu_min_ghz", "s21_db")
+    lines = ["corner case " + " ".join(names)]
+    for (corner, label), found in results.items():
+        lines.append(row(f"{corner} {label.replace(' ', '_')}", found, names))
+    return lines
+
+
 def row(label, found, names):
     if "error" in found:
         return f"{label} error: {found['error']}"
@@ -541,7 +614,7 @@ def ensure(folder):
 # --------------------------------------------------------------------------
 
 SWEEPS = {"loadpull": loadpull, "inductors": inductors, "cells": cells, "timing": timing, "stability": stability,
-          "bias": bias}
+          "bias": bias, "damping": damping}
 
 
 def main(argv=None):

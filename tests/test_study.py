@@ -347,3 +347,44 @@ def test_study_header_loads_both_mos_libraries():
 def test_study_options_are_signoffs():
     configuration = tomllib.loads((Path(__file__).resolve().parents[1] / "signoff" / "driver.toml").read_text())
     assert configuration["spice"]["options"] == study.OPTIONS
+
+
+# --------------------------------------------------------------------------
+# Damping study
+# --------------------------------------------------------------------------
+
+CELL = """.subckt hbt_cell_l in out vcas gnd
+XRb2 vcas b2  gnd rppd w=6e-6 l=0.5e-6 m=1 b=0
+XCb  cb  b2   cap_cmim w=25e-6 l=25e-6 m=1
+XRd  cb  gnd  gnd rppd w=10e-6 l=0.5e-6 m=1 b=0
+.ends
+.subckt driver a b gnd
+XRsa a b gnd rppd w=11.1e-6 l=0.5e-6 m=1 b=0
+.ends
+"""
+
+
+def test_damping_resistor_is_shorted_in_its_own_cell():
+    shorted = study.short_elements(CELL, "XRd", "hbt_cell_l").splitlines()
+    assert "RRd_short cb gnd 1e-3" in shorted
+    assert not any(line.startswith("XRd ") for line in shorted)
+    assert "XRsa a b gnd rppd w=11.1e-6 l=0.5e-6 m=1 b=0" in shorted
+
+
+@pytest.mark.parametrize("names, cell, message", [
+    ("XRq", "hbt_cell_l", "0 elements named XRq"),
+    ("XRsa", "hbt_cell_l", "0 elements named XRsa"),
+    ("XRd", "bias", "0 definitions of bias"),
+])
+def test_short_of_a_missing_element_fails(names, cell, message):
+    with pytest.raises(study.StudyError, match=message):
+        study.short_elements(CELL, names, cell)
+
+
+def test_cb_gets_its_series_inductance():
+    lines = study.cb_inductance(CELL).splitlines()
+    assert "XCb cb b2_series cap_cmim w=25e-6 l=25e-6 m=1" in lines
+    assert lines.index("Lcb_series b2_series b2 20p") == lines.index("XCb cb b2_series cap_cmim w=25e-6 l=25e-6 m=1") + 1
+    assert not any(line.split()[:3] == ["XCb", "cb", "b2"] for line in lines)
+    with pytest.raises(study.StudyError, match="no single 'XCb cb b2' line"):
+        study.cb_inductance(CELL.replace("XCb  cb  b2", "XCb  cb  b3"))
