@@ -501,7 +501,38 @@ from every node to ground) and ``vntol=1e-5`` (10 uV) for every bench. The
 compression deck at tt gave 18.587 dBm with both and 18.580 dBm with rshunt
 alone, in the same 3 minutes (scratch runs of the signoff deck, 2026-12-21).
 
-8.3 Odd-mode pulse bench
+8.3 Damping resistors
+~~~~~~~~~~~~~~~~~~~~~
+
+mu with each damping resistor replaced in turn by a metal short (1 mohm),
+and with 20 pH in series with each Cb, is listed below (run:
+``murpacells.study damping`` of 2026-12-21, the sparams deck with the bond-wire
+supply model). A resistor of the unit cell is shorted in all six cells.
+
+=========================  ==========  ==========  ==========
+Case                       tt          slow        fast
+=========================  ==========  ==========  ==========
+design                     1.0168      1.0205      1.0125
+Rsa to Rsc shorted         0.3050      0.5724      -0.0972
+Rd shorted                 1.0168      1.0205      1.0125
+Rb2 shorted                1.0168      1.0205      1.0125
+Rs shorted                 1.0168      1.0205      no figure
+Rbb or Rbv shorted         1.0168      1.0205      1.0125
+xbb, xbv or xbc R shorted  1.0168      1.0205      1.0125
+Rx shorted                 1.0168      1.0205      1.0125
+20 pH per Cb               1.0168      1.0205      1.0125
+=========================  ==========  ==========  ==========
+
+Every intact case has its least mu at 0.1 GHz, the lower end of the sweep.
+Only the segment resistors carry the stability of the two-port: without them
+the least mu falls to 27.5 GHz (tt and fast) and 40.7 GHz (slow), under 1 at
+every corner. The planted fault damping_short therefore shorts Rsa to Rsc.
+The Rs case at fast stopped with an ngspice error. The 20 pH case does not
+move mu here, where the review's four-cell stand-in fell from 1.01 to 0.83,
+and Rd shorted leaves it as it is. On this two-port, Rd's work shows only
+through the pulse bench, which gives no figure yet (section 8.4).
+
+8.4 Odd-mode pulse bench
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 The pulse bench (``xschem/tb/pulse_line.sch`` run by ``murpacells.pulse``)

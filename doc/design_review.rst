@@ -69,7 +69,7 @@ in the table below.
      - blocks the damping fault and hides instability
      - Every bench feeds vcc and iref through a bond-wire model. A line-aware netlist adds the inductance of the feeds and of the short paths in each UC, and signoff runs it as command bench sparams_line with the binding row mu_line. The fault shorts the resistor that the study shows matters and must fail spec:mu, else spec:mu_line (1.6, 5.2).
      - sparams and sparams_line with and without the damping patch, recorded
-     - not built yet
+     - partly covered. Every bench feeds vcc and iref through the bond-wire model. ``murpacells.study damping`` of 2026-12-21 shorted each damping resistor in turn on the schematic: only the segment resistors Rsa to Rsc move mu (to 0.305, 0.572 and -0.097 at tt, slow and fast), and 20 pH per Cb leaves it at 1.0168, 1.0205 and 1.0125 (doc/design.rst section 8.3). The fault damping_short shorts Rsa to Rsc and must fail spec:mu. ``murpacells.extract.line_aware`` inserts the feed and short-path inductance, but sparams_line and mu_line are not built.
    * - 6
      - Planted faults too weak
      - At a loaded Q near 1, doubling a shunt inductor costs only 1.4 dB of S21 against about 5 dB of margin. Into a voltage-limited 50 ohm load two UCs still give 15.5 dBm (tt) and 13.8 dBm (slow) after the match, so shrinking the array from 4 UCs to 2 passes the op1db row.
@@ -110,7 +110,7 @@ rules are listed in the table below.
      - pulse bench (1.6, 3.2)
      - Every pulse terminal (rf_in, rf_out, vcc, iref, cascode node) drives both UCs of a segment equally and is a null of their antiphase mode, so an unstable odd mode is barely excited, does not show in ringdown_db, and the row passes.
      - The pulse bench injects antiphase current pulses between the bases and between the collectors of the UCs of a segment, and between segments. Ring-down is computed from the difference voltages, and at least one run has device mismatch enabled.
-     - built, no figure yet. ``murpacells.pulse`` drives the ten pairs on the line-aware netlist and ``murpacells.rf.ringdown`` reads their ring-down, with its own tests. With the bias cell the driver's transient stops on 'timestep too small' within the first slot (doc/design.rst section 8.3), so the case stays listed as murpacells:miss:review2-1 in signoff/pending.
+     - built, no figure yet. ``murpacells.pulse`` drives the ten pairs on the line-aware netlist and ``murpacells.rf.ringdown`` reads their ring-down, with its own tests. With the bias cell the driver's transient stops on 'timestep too small' within the first slot (doc/design.rst section 8.4), so the case stays listed as murpacells:miss:review2-1 in signoff/pending.
    * - 2
      - line-aware netlist (1.6, 3.2, 5.2)
      - The pulse bench runs on the R-C extraction, which lacks the feed, Q2 base to Cb and Q1 emitter inductance that closes an odd-mode loop between UCs (20 pH per Cb took mu from 1.01 to 0.83), and mu_line cannot see odd modes.
