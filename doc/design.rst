@@ -318,28 +318,37 @@ at which IMD3 reaches -25 dBc spreads over 8.6 dB between the corners
 7 Figures at the corners
 ------------------------
 
-The figures of ``signoff run signoff/driver.toml -D spacing=ci`` on the
-schematic with the slab model of the inductor (run of 2026-12-21, report in
-``build/signoff/driver-ci/``) are listed below. Every binding row that has a
-bench is met on the schematic at every corner. The rows hold on the extracted
-netlist only once a layout exists, so signoff reports each of them as open.
-The s11 and mu figures at tt and fast, which the report lists only as the
-worst, are from ``murpacells.study stability`` of the same day.
+The figures of ``signoff run signoff/driver.toml -D spacing=ci --out
+build/signoff/main-run`` on the schematic with the bias cell (run of
+2026-12-21 at c7e6943, stopped by hand after the sparams, compression,
+two-tone and quiescent benches, so the devices, efficiency, powerup and pulse
+figures are not from it) are listed below. Every binding row that the run
+reached is met on the schematic at every corner. The rows hold on the
+extracted netlist only once a layout exists, so signoff reports each of them
+as open. mu is from ``murpacells.study damping`` of the same day, which runs
+the same sparams deck.
 
 ==========================  ==========  ==========  ==========  ==============
 Row (limit)                 tt          slow        fast        Mismatch, 40
 ==========================  ==========  ==========  ==========  ==============
-s21 (at least 10 dB)        21.23       17.23       25.66       20.67 least
-s11 (at most -10 dB)        -42.69      -19.75      -20.84
+s21 (at least 10 dB)        20.23       16.23       24.89       19.83 least
+s11 (at most -10 dB)        -30.78      -19.15      -21.93
 mu (at least 1.001)         1.0168      1.0205      1.0125
-op1db (at least 13 dBm)     17.42       15.16       18.02       16.83 least
-p2t at 1 GHz (10 dBm)       14.83       13.92       14.78
-pae_peak (stretch, 30 %)    32.57       30.97       31.18
-pae_2t (stretch, 15 %)      16.30       15.59       14.26
-vce_peak (stretch, 3.8 V)   5.96        4.31        7.85
+op1db (at least 13 dBm)     19.22       15.31       19.36       18.80 least
+p2t at 1 GHz (10 dBm)       16.05       14.11       15.18
+iq (at most 60 mA)          46.58       41.33       51.60
+pae_2t (stretch, 15 %)      17.97       15.03       11.60
 ==========================  ==========  ==========  ==========  ==============
 
-The rows iq and iq_mc have no bench until the bias cell exists. The least mu
+The op1db_mc figure is the least of the 33 samples that the run had finished,
+and one of them (seed 27) stopped on 'timestep too small' at a Q1 device near
+the top level, so signoff reports that row as not measured. The devices bench
+at fast, in a scratch rerun of the signoff deck of the same day, read a Q1
+peak of 1.26 V and a cascode shift of 25.0 mV (section 8). The figures below
+are those of the earlier run with the testbench stand-ins for the bias
+(ideal 1.9 V cascode node), kept for comparison.
+
+With the earlier stand-ins the least mu
 falls at 0.1 GHz, the lower end of the sweep, at every corner. The sparams
 deck with its sweep started at 1 MHz gives the figures below (run:
 ``murpacells.study stability`` of 2026-12-21), beside those of the earlier
@@ -566,13 +575,18 @@ it.
 9 Open points
 -------------
 
-- The bias cell and the cascode regulator are stand-ins in the testbenches,
-  so iq, iq_mc and the cascode shift are not held yet. Q1 reaches 1.89 V of
-  VCE at fast under the devices drive with an ideal cascode node, above the
-  1.4 V that its row will hold.
-- pae_2t misses its stretch row at fast in the 1 GHz run of CI (14.3 % at
-  IMD3 = -25 dBc against 15 %), and meets it at 100 MHz (15.3 %). Peak PAE
-  meets its stretch row at every corner with the slab model.
+- The pulse bench gives no ring-down figure with the bias cell (section 8.4),
+  and no odd-mode fault is planted.
+- The powerup bench holds the sg13_lv devices at rest only. The 1 us ramps of
+  vcc and iref in either order are not in it, because one ramp transient of
+  the driver ran past ten minutes.
+- One compression sample of 40 (seed 27) and the efficiency run at fast stop
+  on 'timestep too small' at a Q1 device near their top levels.
+- The Q2 base current and the cascode node are recorded at rest only, not at
+  the 1 dB point.
+- pae_2t misses its stretch row at fast in the 1 GHz run (11.6 % at
+  IMD3 = -25 dBc against 15 %, section 7). The 100 MHz run has not been
+  repeated with the bias cell.
 - The band peaks 1.7 GHz (tt) and 2.7 GHz (slow) below 28 GHz with the slab
   model, and the resonators have not been re-centred for it.
 - The two-tone drive at fast lies 0.3 dB above the lowest level of the bench.
