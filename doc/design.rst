@@ -509,6 +509,10 @@ its first slot. ``signoff/driver.toml`` therefore sets ``rshunt=1e9`` (1 Gohm
 from every node to ground) and ``vntol=1e-5`` (10 uV) for every bench. The
 compression deck at tt gave 18.587 dBm with both and 18.580 dBm with rshunt
 alone, in the same 3 minutes (scratch runs of the signoff deck, 2026-12-21).
+The bias cell makes every transient slower. One compression run at tt on one
+thread took 120 s with both options, 135 s without them, and 70 s with the
+earlier testbench stand-ins (scratch reruns of the signoff deck of
+2026-12-21 at c7e6943 and at 40a7221, with a CI run on two other cores).
 
 8.3 Damping resistors
 ~~~~~~~~~~~~~~~~~~~~~
@@ -584,6 +588,10 @@ it.
   on 'timestep too small' at a Q1 device near their top levels.
 - The Q2 base current and the cascode node are recorded at rest only, not at
   the 1 dB point.
+- The driver's signoff run is slower by the bias cell's 1.7 times per
+  transient and by the quiescent, powerup and pulse benches. On this machine
+  the clean clone's ``.ci/run`` had not finished 55 minutes after it started,
+  with the driver's 40 compression samples about a quarter done.
 - pae_2t misses its stretch row at fast in the 1 GHz run (11.6 % at
   IMD3 = -25 dBc against 15 %, section 7). The 100 MHz run has not been
   repeated with the bias cell.
