@@ -239,8 +239,12 @@ at fast (section 7), so every corner still has a step below and above it,
 and the reference lies 10 dB below the 1 dB point at fast. The efficiency
 bench continues these levels in 1 dB steps to 10.5 dBm and prints
 ``pae_peak_pct`` only when the highest PAE lies between its first and last
-level. The devices bench holds 1 dB steps from -7.5 to 4.5 dBm, which ends
-5.5 dB past the 1 dB point at slow.
+level. The devices bench holds 2 dB steps from -7.5 to 2.5 dBm and a last
+level at 3.5 dBm, which ends 4.5 dB past the 1 dB point at slow. It held 1 dB
+steps over the same span until the CI time of section 6.4 ran out, and the
+peak Q1 VCE and cascode shift at fast read 1.256 V and 24.8 mV with the 2 dB
+steps against 1.26 V and 25.0 mV with the 1 dB steps (scratch runs of the
+devices deck of 2026-12-21).
 
 The two-tone levels run from -11 to 0 dBm. The drive at which IMD3 reaches
 -25 dBc lies at -5.7 dBm at tt, -2.1 dBm at slow and -10.7 dBm at fast (the run of
@@ -251,65 +255,56 @@ rather than a figure.
 6.4 Time step
 ~~~~~~~~~~~~~
 
-ngspice steps at most half the output grid (0.89 ps). The table lists the
-figures at tt with the step at the full grid, at half and at a quarter, and
-the wall time of one run on one ngspice thread with two other runs beside it
-on this 8-core machine (run: ``murpacells.study timing`` of 2026-12-21 with
-the slab model of the inductor).
+ngspice steps at most two thirds of the output grid (1.19 ps). The table lists
+the figures with the step at the full grid, at two thirds and at half, and the
+wall time of one run on one ngspice thread (scratch runs of the signoff decks
+with the bias cell of 2026-12-21, from a script that was not kept, each with
+the corner's models, on this 8-core machine with six to eight other runs
+beside them, so the times compare only within a row group).
 
-==========================  ========  ========  =========================
-Run at tt                   Step      Time      Figure
-==========================  ========  ========  =========================
-compression, 2 dB steps     1.79 ps   39.3 s    OP1dB 17.459 dBm
-compression, 2 dB steps     0.89 ps   65.6 s    OP1dB 17.420 dBm
-compression, 2 dB steps     0.45 ps   138.9 s   OP1dB 17.392 dBm
-compression, 1 dB steps     0.89 ps   121.9 s   OP1dB 17.498 dBm
-efficiency                  1.79 ps   118.3 s   peak PAE 33.17 %
-efficiency                  0.89 ps   135.1 s   peak PAE 32.57 %
-efficiency                  0.45 ps   261.6 s   peak PAE 32.58 %
-two-tone, 1 GHz             1.79 ps   70.4 s    p2t 14.917 dBm
-two-tone, 1 GHz             0.89 ps   137.1 s   p2t 14.831 dBm
-two-tone, 1 GHz             0.45 ps   205.3 s   p2t 14.822 dBm
-==========================  ========  ========  =========================
+==========================  ======  ========  =======  ===========================
+Run                         Corner  Step      Time     Figure
+==========================  ======  ========  =======  ===========================
+compression, 2 dB steps     tt      1.79 ps   74 s     OP1dB 19.206 dBm
+compression, 2 dB steps     tt      1.19 ps   109 s    OP1dB 19.225 dBm
+compression, 2 dB steps     tt      0.89 ps   136 s    OP1dB 19.215 dBm
+compression, 2 dB steps     slow    1.79 ps   85 s     OP1dB 15.276 dBm
+compression, 2 dB steps     slow    1.19 ps   117 s    OP1dB 15.307 dBm
+compression, 2 dB steps     slow    0.89 ps   165 s    OP1dB 15.310 dBm
+compression, 2 dB steps     fast    1.79 ps   134 s    OP1dB 19.497 dBm
+compression, 2 dB steps     fast    1.19 ps   161 s    OP1dB 19.384 dBm
+compression, 2 dB steps     fast    0.89 ps   196 s    OP1dB 19.362 dBm
+efficiency                  tt      1.19 ps   274 s    peak PAE 34.00 %
+efficiency                  tt      0.89 ps   290 s    peak PAE 33.85 %
+two-tone, 1 GHz             tt      1.19 ps   225 s    p2t 16.069 dBm
+two-tone, 1 GHz             tt      0.89 ps   268 s    p2t 16.047 dBm
+==========================  ======  ========  =======  ===========================
 
-At the full grid OP1dB reads 0.039 dB and p2t 0.086 dB above the half step,
-and peak PAE 0.6 points high, so p2t still misses the 0.05 dB that would
-allow the coarser step. At half the grid the quarter step moves OP1dB by
-0.028 dB, p2t by 0.009 dB and peak PAE by 0.004 points, so the benches keep
-0.89 ps. The first study of 2026-12-20 had found the full grid within
-0.045 dB, because the linear interpolation of section 6.2 read low by about
-as much as the coarse step read high. The 2 dB steps read OP1dB 0.078 dB
-under 1 dB steps at tt and 0.046 dB under them at slow (15.159 against
-15.205 dBm), against 0.021 and 0.026 dB with the earlier model.
+At the full grid OP1dB reads 0.135 dB above the half step at fast, which
+exceeds the 0.05 dB that the design review allows the coarser step. At two
+thirds of the grid OP1dB lies within 0.022 dB of the half step at every
+corner, p2t within 0.022 dB and peak PAE within 0.16 points, so the four
+stepped-drive benches use 1.19 ps. Before the bias cell the benches stepped at
+0.89 ps, where the quarter step had moved OP1dB by 0.028 dB and p2t by
+0.009 dB (``murpacells.study timing`` of 2026-12-21 with the slab model).
 
-One compression run takes 66 s and one efficiency run 135 s at tt. These times
-are not comparable with the earlier ones. The same compression deck with the
-earlier inductor model took 25.3 s in the first timing run of 2026-12-21 and
-53.5 s in a later run, after the machine had been restarted, beside the same
-deck with the slab model (62.8 s). The later pair was run through
-``murpacells.study.figures_of`` on one thread each, from a script that was not
-kept. The machine therefore ran at about half its earlier speed, and the slab
-model adds about 17 %. The CI budget of the architecture, section 10,
-assumed 40 s for one compression run on the extracted driver, which the
-schematic now exceeds on this machine. Before the restart the whole driver
-configuration, with 40 samples each of sparams and compression and the
-sparams, compression, efficiency, devices and two-tone benches at three
-corners, took 36.9 CPU minutes (5 minutes 31 seconds on eight cores), and a
-clean clone of commit 8949206 ran ``.ci/run`` in 24 min 9 s pinned to two
-cores (``taskset -c 4,5``, with two other runs of it on other cores), of which
-the unit tests took 4 min 23 s and the driver's spec check 14 min 36 s. The
-architecture, section 10, records 31 min 43 s for the tree before these bench
-changes, with 17 min 23 s for the driver's spec.
+The bias cell roughly doubled the cost of a time point. A profile of one
+compression run at tt (``perf``, 20 s of samples) put 60 % of the time in
+ngspice itself, mostly the VBIC devices, 11 % in the power function of the C
+library, 8 % in the rppd resistor model and 7 % in the PSP model of the four
+MOS devices of the bias cell. The unit tests therefore check the benches'
+arithmetic on the behavioural stand-in of tests/cases/benches, since signoff
+runs every bench on the driver itself, and the driver runs there took 16
+minutes of the 19 that the unit tests took in a clean clone at c7e6943.
 
-After the restart a clean clone of commit c14cf1b, with the slab model, ran
-``.ci/run`` in 56 min 11 s pinned to two cores (``taskset -c 0,1``) with the
-rest of the machine idle. The unit tests took 9 min 16 s, the driver's spec
-check 36 min 36 s and its faults 2 min 20 s. That leaves under 4 minutes of
-the 60 minutes that CI may take on two cores. One lever was tried and dropped:
-ngspice's ``.option klu`` made one compression run at tt more than five times
-slower (stopped after 4.5 minutes, against 51 s without it, in a pair of runs
-through ``murpacells.study.figures_of`` on 2026-12-21, from a script that was
-not kept).
+A clean clone of commit c14cf1b, before the bias cell and with the slab
+model, ran ``.ci/run`` in 56 min 11 s pinned to two cores (``taskset -c
+0,1``) with the rest of the machine idle. The unit tests took 9 min 16 s, the
+driver's spec check 36 min 36 s and its faults 2 min 20 s. One lever was
+tried and dropped: ngspice's ``.option klu`` made one compression run at tt
+more than five times slower (stopped after 4.5 minutes, against 51 s without
+it, in a pair of runs through ``murpacells.study.figures_of`` on 2026-12-21,
+from a script that was not kept).
 
 The two-tone levels span 11 dB, not the 6 dB first planned, because the drive
 at which IMD3 reaches -25 dBc spreads over 8.6 dB between the corners

@@ -88,7 +88,7 @@ def bench_deck(bench, corner, driver, edit=None):
     return "\n".join([f"* {bench} study at {corner}", *header(corner), driver, *body[1:]]) + "\n"
 
 
-MAX_STEP = "let max_step        = step/2"
+MAX_STEP = "let max_step        = step/1.5"
 
 
 def max_step(divisor):
@@ -100,7 +100,7 @@ def max_step(divisor):
     return edit
 
 
-finer_step, coarser_step = max_step(4), max_step(1)
+half_step, finer_step, coarser_step = max_step(2), max_step(4), max_step(1)
 
 
 def s21_sweep(body):
@@ -428,18 +428,20 @@ def one_db_steps(body):
 
 def timing(driver, folder, jobs):
     runs = {
-        ("compression", "2dB", "0.89ps", "tt"):   None,
+        ("compression", "2dB", "1.19ps", "tt"):   None,
         ("compression", "2dB", "1.79ps", "tt"):   coarser_step,
+        ("compression", "2dB", "0.89ps", "tt"):   half_step,
         ("compression", "2dB", "0.45ps", "tt"):   finer_step,
-        ("compression", "1dB", "0.89ps", "tt"):   one_db_steps,
-        ("compression", "2dB", "0.89ps", "slow"): None,
-        ("compression", "1dB", "0.89ps", "slow"): one_db_steps,
-        ("efficiency", "2dB", "0.89ps", "tt"):    None,
-        ("efficiency", "2dB", "1.79ps", "tt"):    coarser_step,
-        ("efficiency", "2dB", "0.45ps", "tt"):    finer_step,
-        ("twotone_ci", "1dB", "0.89ps", "tt"):    None,
-        ("twotone_ci", "1dB", "1.79ps", "tt"):    coarser_step,
-        ("twotone_ci", "1dB", "0.45ps", "tt"):    finer_step,
+        ("compression", "1dB", "1.19ps", "tt"):   one_db_steps,
+        ("compression", "2dB", "1.19ps", "slow"): None,
+        ("compression", "2dB", "0.89ps", "slow"): half_step,
+        ("compression", "2dB", "1.19ps", "fast"): None,
+        ("compression", "2dB", "1.79ps", "fast"): coarser_step,
+        ("compression", "2dB", "0.89ps", "fast"): half_step,
+        ("efficiency", "2dB", "1.19ps", "tt"):    None,
+        ("efficiency", "2dB", "0.89ps", "tt"):    half_step,
+        ("twotone_ci", "1dB", "1.19ps", "tt"):    None,
+        ("twotone_ci", "1dB", "0.89ps", "tt"):    half_step,
     }
     tasks = {key: (lambda key=key, edit=edit: figures_of(key[0], key[3], driver, folder / "_".join(key), edit))
              for key, edit in runs.items()}

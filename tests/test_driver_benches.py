@@ -63,22 +63,25 @@ def recompute(folder, bench, command, extra=()):
     return spice.figures(printed.getvalue())
 
 
+# The driver itself runs these decks in signoff at every corner, so the recomputation
+# reads a stand-in's files here. One driver run of the three decks took 11 minutes.
 @pytest.fixture(scope="module")
 def compression(tmp_path_factory):
     folder = tmp_path_factory.mktemp("compression")
-    return run_deck(folder, "compression"), recompute(folder, "compression", "compression")
+    return run_deck(folder, "compression", standin()), recompute(folder, "compression", "compression")
 
 
 @pytest.fixture(scope="module")
 def efficiency(tmp_path_factory):
     folder = tmp_path_factory.mktemp("efficiency")
-    return run_deck(folder, "efficiency"), recompute(folder, "efficiency", "efficiency")
+    return run_deck(folder, "efficiency", standin(draw=0.18)), recompute(folder, "efficiency", "efficiency")
 
 
 @pytest.fixture(scope="module")
 def twotone(tmp_path_factory):
     folder = tmp_path_factory.mktemp("twotone_ci")
-    return run_deck(folder, "twotone_ci"), recompute(folder, "twotone", "twotone", ["--spacing", "1e9"])
+    return (run_deck(folder, "twotone_ci", standin()),
+            recompute(folder, "twotone", "twotone", ["--spacing", "1e9"]))
 
 
 @pytest.mark.parametrize("name, tolerance", [
@@ -116,9 +119,9 @@ def test_twotone_against_spectrum(twotone, name, tolerance):
 def test_devices_bench_prints_and_writes_its_figures(tmp_path):
     """
     Every HBT's VCE, the highest of each kind and of all, and the cascode shift, printed
-    and written to the data file, with Q2 above Q1 as a cascode must be.
+    and written to the data file, on a stand-in with Q2 above Q1.
     """
-    printed = run_deck(tmp_path, "devices")
+    printed = run_deck(tmp_path, "devices", standin(core_v=3.3))
     names = ["vce_peak_v", "q1_vce_peak_v", "q2_vce_peak_v", "vcas_shift_mv"]
     for name in names + [f"vce_q{kind}_x{cell}_v" for kind in (1, 2) for cell in range(1, 7)]:
         assert name in printed, f"the devices bench printed no {name}"

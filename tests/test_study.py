@@ -111,15 +111,16 @@ def test_unknown_corner_fails():
         study.header("nokit")
 
 
-@pytest.mark.parametrize("edit, line", [(study.finer_step, "let max_step        = step/4"),
+@pytest.mark.parametrize("edit, line", [(study.half_step, "let max_step        = step/2"),
+                                        (study.finer_step, "let max_step        = step/4"),
                                         (study.coarser_step, "let max_step        = step/1")])
 def test_step_edit_changes_the_step_only(edit, line):
-    body = ["* title", "let step            = 1/(20*f0)", "let max_step        = step/2", "tran ..."]
+    body = ["* title", "let step            = 1/(20*f0)", "let max_step        = step/1.5", "tran ..."]
     assert edit(body) == ["* title", "let step            = 1/(20*f0)", line, "tran ..."]
 
 
 @pytest.mark.parametrize("body", [["* title", "let max_step        = step"],
-                                  ["let max_step        = step/2", "let max_step        = step/2"]])
+                                  ["let max_step        = step/1.5", "let max_step        = step/1.5"]])
 def test_step_edit_without_one_step_line_fails(body):
     with pytest.raises(study.StudyError, match="no single"):
         study.finer_step(body)

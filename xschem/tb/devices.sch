@@ -83,24 +83,27 @@ let pin_1db_dbm     = -1.5
 * ngspice starts two threads whatever OMP_NUM_THREADS says, so one is set here.
 set num_threads = 1
 
-* Output grid of 20 points per period of f0. ngspice steps at most half of it, because
-* a run at the full grid read OP1dB 0.054 dB and p2t 0.094 dB higher.
+* Output grid of 20 points per period of f0. ngspice steps at most two thirds of it,
+* because a run at the full grid read OP1dB 0.135 dB higher than at half at fast.
 let f0              = 28e9
 let step            = 1/(20*f0)
-let max_step        = step/2
+let max_step        = step/1.5
 let ramp_steps      = 40
-let levels          = 13
+let levels          = 8
 
-* levels: a reference 15 dB below the 1 dB point, then 1 dB steps from 6 dB below
+* levels: a reference 15 dB below the 1 dB point, 2 dB steps from 6 dB below to
+* 4 dB above it, and a last level 5 dB above it
 let dwell_steps     = 20*308
 let window_steps    = 20*14
 let pin_dbm         = vector(levels)
 let pin_dbm[0]      = pin_1db_dbm - 15
 let k = 1
 while k lt levels
-  let pin_dbm[$&k] = pin_1db_dbm - 7 + k
+  let pin_dbm[$&k] = pin_1db_dbm - 8 + 2*k
   let k = k + 1
 end
+let top = levels - 1
+let pin_dbm[$&top] = pin_1db_dbm + 5
 let amplitude       = 2*sqrt(2*50*1e-3*10^(pin_dbm/10))
 
 * drive waveform, each level held for its dwell and window, 40 steps of ramp

@@ -83,11 +83,11 @@ let pin_1db_dbm     = -1.5
 * ngspice starts two threads whatever OMP_NUM_THREADS says, so one is set here.
 set num_threads = 1
 
-* Output grid of 20 points per period of f0. ngspice steps at most half of it, because
-* a run at the full grid read OP1dB 0.054 dB and p2t 0.094 dB higher.
+* Output grid of 20 points per period of f0. ngspice steps at most two thirds of it,
+* because a run at the full grid read OP1dB 0.135 dB higher than at half at fast.
 let f0              = 28e9
 let step            = 1/(20*f0)
-let max_step        = step/2
+let max_step        = step/1.5
 let ramp_steps      = 40
 
 * Levels: those of the compression bench, a reference and 2 dB steps from 6 dB below

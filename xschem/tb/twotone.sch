@@ -84,11 +84,11 @@ let spacing_hz         = CACE\{spacing\}
 * ngspice starts two threads whatever OMP_NUM_THREADS says, so one is set here.
 set num_threads = 1
 
-* Output grid of 20 points per period of f0. ngspice steps at most half of it, because
-* a run at the full grid read OP1dB 0.054 dB and p2t 0.094 dB higher.
+* Output grid of 20 points per period of f0. ngspice steps at most two thirds of it,
+* because a run at the full grid read OP1dB 0.135 dB higher than at half at fast.
 let f0              = 28e9
 let step            = 1/(20*f0)
-let max_step        = step/2
+let max_step        = step/1.5
 let ramp_steps      = 40
 
 * Only the two planned spacings fit whole periods of both tones in a window of the grid.
