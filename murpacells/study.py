@@ -525,6 +525,121 @@ def bias(driver, folder, jobs):
     return lines
 
 
+# Q2 base current, regulator current and cascode node under drive, from the devices deck
+Q2_BASES  = " + ".join(f"@q.xdut.x{cell}.xq2.qnpn13g2[ib]" for cell in range(1, 7))
+SHUNTS    = "@q.xdut.xbias.xqs1.qnpn13g2[ic] + @q.xdut.xbias.xqs2.qnpn13g2[ic]"
+DRIVE_TAG = "drive_level"
+PAST_1DB  = 5               # dB past the input 1 dB point
+
+
+def drive_prints(regulated):
+    """An edit of the devices deck that echoes, for every level, the window means of the Q2 base
+    current, the regulator's current and the cascode node, with the level's gain drop."""
+    saves = Q2_BASES.replace(" + ", " ") + (" " + SHUNTS.replace(" + ", " ") if regulated else "")
+    shunt = f"1000*({SHUNTS})" if regulated else "0*ib2_run"
+    lines = [
+        "* window means under drive",
+        f"let ib2_run = 1000*({Q2_BASES})",
+        f"let ireg_run = {shunt}",
+        "let k = 0",
+        "while k lt levels",
+        "  let first = k*segment_steps + dwell_steps",
+        "  let last = first + window_steps - 1",
+        "  let pin_level = pin_dbm[$&k]",
+        "  let drop_level = drop_db[$&k]",
+        "  let ib2_level = mean(ib2_run[$&first,$&last])",
+        "  let ireg_level = mean(ireg_run[$&first,$&last])",
+        "  let vcas_level = vcas_mean_v[$&k]",
+        f"  echo {DRIVE_TAG} $&pin_level $&drop_level $&ib2_level $&ireg_level $&vcas_level",
+        "  let k = k + 1",
+        "end",
+    ]
+
+    def edit(body):
+        saves_at = [index for index, line in enumerate(body) if line.startswith("save v(rf_out)")]
+        ends = [index for index, line in enumerate(body) if line.strip().lower() == ".endc"]
+        if len(saves_at) != 1 or len(ends) != 1 or ends[0] < saves_at[0]:
+            raise StudyError("the devices deck has no single 'save v(rf_out)' line ahead of a single '.endc'")
+        save, end = saves_at[0], ends[0]
+        return [*body[:save + 1], f"save {saves}", *body[save + 1:end], *lines, *body[end:]]
+    return edit
+
+
+def drive_table(output):
+    """(pin_dbm, drop_db, ib2_ma, ireg_ma, vcas_v) of every level that the deck echoed."""
+    table = []
+    for line in output.splitlines():
+        if not line.startswith(DRIVE_TAG):
+            continue
+        fields = line.split()[1:]
+        try:
+            values = tuple(float(field) for field in fields)
+        except ValueError:
+            values = ()
+        if len(values) != 5 or not all(math.isfinite(value) for value in values):
+            raise StudyError(f"'{line.strip()}' is not '{DRIVE_TAG} pin drop ib2 ireg vcas'")
+        table.append(values)
+    if len(table) < 2:
+        raise StudyError(f"the devices deck echoed {len(table)} '{DRIVE_TAG}' lines, where the study needs every level")
+    return table
+
+
+def at_input(table, pin):
+    """The table's columns linearly interpolated at an input power, which must lie within the levels."""
+    for below, above in zip(table, table[1:]):
+        if below[0] <= pin <= above[0]:
+            fraction = (pin - below[0]) / (above[0] - below[0])
+            return tuple(low + fraction * (high - low) for low, high in zip(below, above))
+    raise StudyError(f"{pin:.2f} dBm lies outside the levels from {table[0][0]:.2f} to {table[-1][0]:.2f} dBm")
+
+
+def one_db_input(table):
+    """Input power at which the gain has dropped 1 dB, between the first level that reaches it and the one below,
+    as the devices deck takes it."""
+    crossing = next((index for index, values in enumerate(table) if index >= 1 and values[1] >= 1), None)
+    if crossing is None:
+        raise StudyError("the gain never drops by 1 dB")
+    if crossing == 1:
+        raise StudyError("the first driven level already lies past the 1 dB point")
+    below, above = table[crossing - 1], table[crossing]
+    return below[0] + (1 - below[1]) / (above[1] - below[1]) * (above[0] - below[0])
+
+
+def drive_points(output):
+    """Reference level, input 1 dB point and PAST_1DB past it, each as (point, pin, ib2, ireg, vcas)."""
+    table = drive_table(output)
+    pin_1db = one_db_input(table)
+    points = [("reference", table[0])]
+    points += [(name, at_input(table, pin)) for name, pin in (("1dB", pin_1db), (f"1dB+{PAST_1DB}", pin_1db + PAST_1DB))]
+    return [(name, values[0], values[2], values[3], values[4]) for name, values in points]
+
+
+def drive_case(corner, driver, folder, regulated):
+    folder.mkdir(parents=True, exist_ok=True)
+    output = spice.run(bench_deck("devices", corner, driver, drive_prints(regulated)), folder, timeout=3600)
+    return drive_points(output)
+
+
+def drive(driver, folder, jobs):
+    cases = {("tt", "regulated"): (driver, True), ("fast", "regulated"): (driver, True),
+             ("fast", "no_regulator"): (without_regulator(driver), False)}
+    tasks = {key: (lambda key=key, netlist=netlist, regulated=regulated:
+                   drive_case(key[0], netlist, folder / "_".join(key), regulated))
+             for key, (netlist, regulated) in cases.items()}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {key: pool.submit(task) for key, task in tasks.items()}
+        lines = ["corner regulator point pin_dbm ib2_ma ireg_ma vcas_v"]
+        for key, future in futures.items():
+            try:
+                points = future.result()
+            except (spice.SpiceError, StudyError) as error:
+                lines.append(f"{' '.join(key)} error: {str(error).splitlines()[0]}")
+                continue
+            lines += [f"{' '.join(key)} {name} {pin:.2f} {ib2:.3f} {ireg:.3f} {vcas:.4f}"
+                      for name, pin, ib2, ireg, vcas in points]
+        return lines
+
+
 # Damping resistors, each replaced in turn by a metal short: instance name and
 # the subcircuit that holds it
 DAMPING = {
@@ -616,7 +731,7 @@ def ensure(folder):
 # --------------------------------------------------------------------------
 
 SWEEPS = {"loadpull": loadpull, "inductors": inductors, "cells": cells, "timing": timing, "stability": stability,
-          "bias": bias, "damping": damping}
+          "bias": bias, "damping": damping, "drive": drive}
 
 
 def main(argv=None):

@@ -339,6 +339,72 @@ def test_regulator_is_taken_out():
         study.without_regulator(driver.replace("XQs2", "XQt2"))
 
 
+# --------------------------------------------------------------------------
+# Drive study
+# --------------------------------------------------------------------------
+
+def echoed(rows):
+    return "\n".join(["ngspice banner"] + [f"drive_level {' '.join(str(value) for value in row)}" for row in rows])
+
+
+# pin, drop, ib2, ireg, vcas: the drop crosses 1 dB halfway from -4 to -2 dBm
+LEVELS = [(-16.5, 0.0, -0.5, 20.0, 1.50), (-6.0, 0.2, -0.8, 20.5, 1.50), (-4.0, 0.6, -1.6, 21.0, 1.49),
+          (-2.0, 1.4, -3.2, 22.0, 1.48), (0.0, 2.6, -6.0, 24.0, 1.46), (2.0, 4.0, -9.0, 26.0, 1.44)]
+
+
+def test_drive_points_by_hand():
+    points = study.drive_points(echoed(LEVELS))
+    assert [name for name, *_ in points] == ["reference", "1dB", "1dB+5"]
+    _, pin, ib2, ireg, vcas = points[1]
+    assert pin == pytest.approx(-3.0) and ib2 == pytest.approx(-2.4) and ireg == pytest.approx(21.5)
+    assert vcas == pytest.approx(1.485)
+    _, pin, ib2, ireg, _ = points[2]
+    assert pin == pytest.approx(2.0) and ib2 == pytest.approx(-9.0) and ireg == pytest.approx(26.0)
+
+
+def test_first_crossing_is_taken():
+    levels = [*LEVELS[:3], (-2.0, 1.01, -3.2, 22.0, 1.48), (0.0, 0.8, -6.0, 24.0, 1.46), (2.0, 1.5, -9.0, 26.0, 1.44)]
+    assert study.one_db_input(study.drive_table(echoed(levels))) == pytest.approx(-4 + 2 * 0.4 / 0.41)
+
+
+def test_point_just_past_the_last_level_fails():
+    levels = [*LEVELS[:-1], (1.99, 4.0, -9.0, 26.0, 1.44)]
+    with pytest.raises(study.StudyError, match="outside the levels"):
+        study.drive_points(echoed(levels))
+
+
+@pytest.mark.parametrize("levels, message", [
+    ([(row[0], 0.5, *row[2:]) for row in LEVELS], "never drops by 1 dB"),
+    ([LEVELS[0], (-6.0, 1.0, -0.8, 20.5, 1.50), *LEVELS[2:]], "already lies past"),
+])
+def test_drive_without_a_driven_crossing_fails(levels, message):
+    with pytest.raises(study.StudyError, match=message):
+        study.drive_points(echoed(levels))
+
+
+@pytest.mark.parametrize("output", [
+    "no echo at all",
+    echoed(LEVELS[:1]),
+    echoed(LEVELS) + "\ndrive_level -1 0.5 nan 20 1.5",
+    echoed(LEVELS) + "\ndrive_level -1 0.5 -2 20",
+    echoed(LEVELS) + "\ndrive_level -1 0.5 -2 twenty 1.5",
+])
+def test_missing_or_garbled_drive_output_fails(output):
+    with pytest.raises(study.StudyError):
+        study.drive_table(output)
+
+
+def test_drive_edit_saves_and_echoes():
+    body = ["* devices", "save v(rf_out) v(vcc)", "tran 1p 1n", "print vce_peak_v", ".endc", ".end"]
+    edited = study.drive_prints(True)(body)
+    assert edited[:2] == body[:2] and edited[2].startswith("save @q.xdut.x1.xq2.qnpn13g2[ib]")
+    assert "xqs1" in edited[2] and edited[-2:] == [".endc", ".end"]
+    assert any(line.strip().startswith("echo drive_level") for line in edited)
+    assert "xqs1" not in study.drive_prints(False)(body)[2]
+    with pytest.raises(study.StudyError, match="single 'save v\\(rf_out\\)'"):
+        study.drive_prints(True)(["save v(vcc)", ".endc"])
+
+
 def test_study_header_loads_both_mos_libraries():
     lines = study.header("fast")
     assert ".lib cornerMOSlv.lib mos_ff" in lines and ".lib cornerMOShv.lib mos_ff" in lines
