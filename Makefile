@@ -11,6 +11,11 @@ export PDK_ROOT PDK
 KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 export KLAYOUT_PATH
 
+# The kit's PCell library writes its preprocessed modules to the temp folder under
+# fixed names and deletes them, so two runs at once break each other. Each
+# KLayout run therefore gets a temp folder of its own.
+PCELL_TMP = $(CURDIR)/build/tmp/$(basename $(@F))
+
 SIZES    := s m l
 HBT      := $(SIZES:%=hbt_cell_%)
 
@@ -45,21 +50,21 @@ netlists: $(CELLS:%=build/netlists/%.spice)
 
 build/gds/hbt_cell_%.gds build/netlists/hbt_cell_%.spice: murpacells/layout/hbt_cell.py murpacells/layout/hbt_params.py \
                                                         murpacells/layout/draw.py murpacells/kit.py
-	@mkdir -p build/gds build/netlists
-	$(KLAYOUT) -zz -rd size=$* -rd root=$(CURDIR) -r murpacells/layout/hbt_cell.py
+	@mkdir -p build/gds build/netlists $(PCELL_TMP)
+	TMPDIR=$(PCELL_TMP) $(KLAYOUT) -zz -rd size=$* -rd root=$(CURDIR) -r murpacells/layout/hbt_cell.py
 
 build/gds/cell_array_%.gds build/netlists/cell_array_%.spice: murpacells/layout/cell_array.py murpacells/layout/array_params.py \
                                                             murpacells/layout/draw.py murpacells/kit.py \
                                                             build/gds/hbt_cell_l.gds build/netlists/hbt_cell_l.spice
-	@mkdir -p build/gds build/netlists
-	$(KLAYOUT) -zz -rd size=$* -rd root=$(CURDIR) -r murpacells/layout/cell_array.py
+	@mkdir -p build/gds build/netlists $(PCELL_TMP)
+	TMPDIR=$(PCELL_TMP) $(KLAYOUT) -zz -rd size=$* -rd root=$(CURDIR) -r murpacells/layout/cell_array.py
 
 # one generator draws several primitives: $(1) the primitive, $(2) the generator
 define primitive_rule
 build/gds/$(1)_%.gds build/netlists/$(1)_%.spice: murpacells/layout/$(2).py murpacells/layout/$(2)_params.py \
                                                   murpacells/layout/draw.py murpacells/kit.py
-	@mkdir -p build/gds build/netlists
-	$$(KLAYOUT) -zz -rd primitive=$(1) -rd size=$$* -rd root=$$(CURDIR) -r murpacells/layout/$(2).py
+	@mkdir -p build/gds build/netlists $$(PCELL_TMP)
+	TMPDIR=$$(PCELL_TMP) $$(KLAYOUT) -zz -rd primitive=$(1) -rd size=$$* -rd root=$$(CURDIR) -r murpacells/layout/$(2).py
 endef
 
 $(foreach primitive,cmim_array rppd_array damped_bypass,$(eval $(call primitive_rule,$(primitive),bypass)))
