@@ -605,19 +605,31 @@ def one_db_input(table):
     return below[0] + (1 - below[1]) / (above[1] - below[1]) * (above[0] - below[0])
 
 
-def drive_points(output):
-    """Reference level, input 1 dB point and PAST_1DB past it, each as (point, pin, ib2, ireg, vcas)."""
-    table = drive_table(output)
-    pin_1db = one_db_input(table)
+def drive_points(table):
+    """Reference level, input 1 dB point and PAST_1DB past it, each with its interpolated columns or the
+    reason that it has none."""
     points = [("reference", table[0])]
-    points += [(name, at_input(table, pin)) for name, pin in (("1dB", pin_1db), (f"1dB+{PAST_1DB}", pin_1db + PAST_1DB))]
-    return [(name, values[0], values[2], values[3], values[4]) for name, values in points]
+    try:
+        pin_1db = one_db_input(table)
+    except StudyError as error:
+        return [*points, ("1dB", str(error))]
+    for name, pin in (("1dB", pin_1db), (f"1dB+{PAST_1DB}", pin_1db + PAST_1DB)):
+        try:
+            points.append((name, at_input(table, pin)))
+        except StudyError as error:
+            points.append((name, str(error)))
+    return points
 
 
 def drive_case(corner, driver, folder, regulated):
     folder.mkdir(parents=True, exist_ok=True)
     output = spice.run(bench_deck("devices", corner, driver, drive_prints(regulated)), folder, timeout=3600)
-    return drive_points(output)
+    return drive_table(output)
+
+
+def drive_row(label, values):
+    pin, drop, ib2, ireg, vcas = values
+    return f"{label} {pin:.2f} {drop:.3f} {ib2:.3f} {ireg:.3f} {vcas:.4f}"
 
 
 def drive(driver, folder, jobs):
@@ -628,15 +640,18 @@ def drive(driver, folder, jobs):
              for key, (netlist, regulated) in cases.items()}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {key: pool.submit(task) for key, task in tasks.items()}
-        lines = ["corner regulator point pin_dbm ib2_ma ireg_ma vcas_v"]
+        lines = ["corner regulator point pin_dbm drop_db ib2_ma ireg_ma vcas_v"]
         for key, future in futures.items():
+            label = " ".join(key)
             try:
-                points = future.result()
+                table = future.result()
             except (spice.SpiceError, StudyError) as error:
-                lines.append(f"{' '.join(key)} error: {str(error).splitlines()[0]}")
+                lines.append(f"{label} error: {str(error).splitlines()[0]}")
                 continue
-            lines += [f"{' '.join(key)} {name} {pin:.2f} {ib2:.3f} {ireg:.3f} {vcas:.4f}"
-                      for name, pin, ib2, ireg, vcas in points]
+            lines += [drive_row(f"{label} level", values) for values in table]
+            for name, values in drive_points(table):
+                lines.append(f"{label} {name} error: {values}" if isinstance(values, str)
+                             else drive_row(f"{label} {name}", values))
         return lines
 
 

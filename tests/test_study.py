@@ -353,12 +353,12 @@ LEVELS = [(-16.5, 0.0, -0.5, 20.0, 1.50), (-6.0, 0.2, -0.8, 20.5, 1.50), (-4.0, 
 
 
 def test_drive_points_by_hand():
-    points = study.drive_points(echoed(LEVELS))
-    assert [name for name, *_ in points] == ["reference", "1dB", "1dB+5"]
-    _, pin, ib2, ireg, vcas = points[1]
+    points = study.drive_points(study.drive_table(echoed(LEVELS)))
+    assert [name for name, _ in points] == ["reference", "1dB", "1dB+5"]
+    pin, _, ib2, ireg, vcas = points[1][1]
     assert pin == pytest.approx(-3.0) and ib2 == pytest.approx(-2.4) and ireg == pytest.approx(21.5)
     assert vcas == pytest.approx(1.485)
-    _, pin, ib2, ireg, _ = points[2]
+    pin, _, ib2, ireg, _ = points[2][1]
     assert pin == pytest.approx(2.0) and ib2 == pytest.approx(-9.0) and ireg == pytest.approx(26.0)
 
 
@@ -367,10 +367,12 @@ def test_first_crossing_is_taken():
     assert study.one_db_input(study.drive_table(echoed(levels))) == pytest.approx(-4 + 2 * 0.4 / 0.41)
 
 
-def test_point_just_past_the_last_level_fails():
+def test_point_just_past_the_last_level_has_no_values():
     levels = [*LEVELS[:-1], (1.99, 4.0, -9.0, 26.0, 1.44)]
+    name, values = study.drive_points(study.drive_table(echoed(levels)))[-1]
+    assert name == "1dB+5" and "outside the levels" in values
     with pytest.raises(study.StudyError, match="outside the levels"):
-        study.drive_points(echoed(levels))
+        study.at_input(study.drive_table(echoed(levels)), 2.0)
 
 
 @pytest.mark.parametrize("levels, message", [
@@ -378,8 +380,11 @@ def test_point_just_past_the_last_level_fails():
     ([LEVELS[0], (-6.0, 1.0, -0.8, 20.5, 1.50), *LEVELS[2:]], "already lies past"),
 ])
 def test_drive_without_a_driven_crossing_fails(levels, message):
+    table = study.drive_table(echoed(levels))
     with pytest.raises(study.StudyError, match=message):
-        study.drive_points(echoed(levels))
+        study.one_db_input(table)
+    assert [name for name, _ in study.drive_points(table)] == ["reference", "1dB"]
+    assert message in study.drive_points(table)[1][1]
 
 
 @pytest.mark.parametrize("output", [
