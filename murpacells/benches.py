@@ -20,6 +20,7 @@ DATA_FILE = re.compile(r"CACE\{simpath\}/CACE\{filename\}_CACE\{N\}(\.\w+)")
 FIGURE = re.compile(r"(?i)^(print|meas|measure)\s+\S|^echo\b.*\b\w+\s*=\s*\S")
 CONDITION = re.compile(r"^(\w+)=(\S+)$")
 MARKER = re.compile(r"^\*@\s*(.*)$")
+FIGURE_NAME = re.compile(r"^[A-Za-z_]\w*$")
 
 # markers that a command bench expands at run time, kept as they are
 RUN_TIME = {"pulse_line"}
@@ -93,7 +94,8 @@ def convert(netlist, name, conditions=None, lv_netlist=None, lv_name="LVS netlis
         if marker:
             if not control:
                 raise BenchError(f"{name}, line {number}: the marker '{line.strip()}' is outside the .control block")
-            expanded = lv_stress_lines(probes) if marker[1].split()[0] == "lv_stress" else lv_print_lines(probes)
+            fields = marker[1].split()
+            expanded = lv_stress_lines(probes, *fields[2:]) if fields[0] == "lv_stress" else lv_print_lines(probes)
             figures += sum(1 for one in expanded if FIGURE.match(one.strip()))
             kept += expanded
             continue
@@ -320,6 +322,7 @@ def lv_variable(probe):
 def lv_plan(lines, name, lv_netlist, lv_name):
     """Probes for the lv_stress markers of a testbench, after checking the markers."""
     instances = set()
+    plot_figures = {}
     printed = False
     for number, line in enumerate(lines[1:], start=2):
         marker = MARKER.match(line.strip())
@@ -328,8 +331,14 @@ def lv_plan(lines, name, lv_netlist, lv_name):
         fields = marker[1].split()
         if len(fields) == 1 and fields[0] in RUN_TIME:
             continue
-        if len(fields) == 2 and fields[0] == "lv_stress":
+        if len(fields) in (2, 3) and fields[0] == "lv_stress":
             instances.add(fields[1].lower())
+            if len(fields) == 3:
+                if not FIGURE_NAME.match(fields[2]):
+                    raise BenchError(f"{name}, line {number}: '{fields[2]}' is not a figure name")
+                if fields[2] in plot_figures:
+                    raise BenchError(f"{name}, line {number}: the figure {fields[2]} is printed by line {plot_figures[fields[2]]} too")
+                plot_figures[fields[2]] = number
         elif fields == ["lv_stress_print"]:
             if not instances:
                 raise BenchError(f"{name}, line {number}: lv_stress_print comes before any lv_stress marker")
@@ -352,6 +361,9 @@ def lv_plan(lines, name, lv_netlist, lv_name):
     variables = [lv_variable(probe) for probe in probes]
     if len(set(variables)) != len(variables):
         raise BenchError(f"{name}: two sg13_lv devices share one figure name")
+    for figure, number in plot_figures.items():
+        if figure in ("lv_stress_v", "lv_devices", *variables):
+            raise BenchError(f"{name}, line {number}: the figure {figure} is printed by lv_stress_print")
     return probes
 
 
@@ -374,12 +386,15 @@ def lv_pair(first, second):
     return f"vecmax(abs(v({first}) - v({second})))"
 
 
-def lv_stress_lines(probes):
-    """Control lines that fold the greatest terminal pair voltage of the current plot into each device's maximum."""
+def lv_stress_lines(probes, figure=None):
+    """Control lines that fold the greatest terminal pair voltage of the current plot into each device's maximum,
+    and print the greatest of the current plot alone under figure, if one is named."""
 
     # A let vector belongs to its plot, and op, tran and linearize each start a new one, so
     # every maximum is carried in a set variable through $&, which keeps six significant digits.
     lines = [f"* lv_stress, {len(probes)} sg13_lv devices", "let lv_pairs = vector(7)"]
+    if figure:
+        lines.append("let lv_plot = 0")
     for probe in probes:
         variable = lv_variable(probe)
         lines.append(f"* {probe.name} {probe.model} {' '.join(probe.nets)}")
@@ -387,6 +402,10 @@ def lv_stress_lines(probes):
         for index, (first, second) in enumerate(combinations(probe.nets, 2), start=1):
             lines.append(f"let lv_pairs[{index}] = {lv_pair(first, second)}")
         lines += ["let lv_peak = vecmax(lv_pairs)", f"set {variable} = $&lv_peak"]
+        if figure:
+            lines += ["let lv_pairs[0] = lv_plot", "let lv_plot = vecmax(lv_pairs)"]
+    if figure:
+        lines.append(f"echo {figure} = $&lv_plot")
     return lines
 
 

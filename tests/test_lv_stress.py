@@ -166,6 +166,40 @@ def test_maximum_survives_later_plots(tmp_path, op, tran):
     assert found["lv_stress_v"] == pytest.approx(max(op, tran), abs=TOLERANCE)
 
 
+# the op and the tran marker each print their own plot's peak as well
+OWN_PEAKS = {"op\n*@ lv_stress xdut\n": "op\n*@ lv_stress xdut lv_stress_op_v\n",
+             "10n\n*@ lv_stress xdut\n": "10n\n*@ lv_stress xdut lv_stress_tran_v\n"}
+
+
+def own_peak_bench():
+    bench = read("lv_pair_bench.spice")
+    for old, new in OWN_PEAKS.items():
+        assert old in bench
+        bench = bench.replace(old, new)
+    return bench
+
+
+@pytest.mark.parametrize("op, tran", [(1.5, 0.9), (0.9, 1.5)])
+def test_each_plot_prints_its_own_peak(tmp_path, op, tran):
+    terminals = pair_case(nd_op=op, nd_tran=tran, ns=0.0, nb=0.0)
+    found = simulate(tmp_path, own_peak_bench(), read("lv_pair.spice"), terminals)
+
+    assert found["lv_stress_op_v"] == pytest.approx(op, abs=TOLERANCE)
+    assert found["lv_stress_tran_v"] == pytest.approx(tran, abs=TOLERANCE)
+    assert found["lv_stress_v"] == pytest.approx(max(op, tran), abs=TOLERANCE)
+
+
+def test_own_peak_leaves_the_maxima_alone():
+    named = benches.convert(own_peak_bench(), "lv_case", lv_netlist=read("lv_pair.spice")).splitlines()
+    plain = benches.convert(read("lv_pair_bench.spice"), "lv_case", lv_netlist=read("lv_pair.spice")).splitlines()
+    extra = ["let lv_plot = 0", "let lv_pairs[0] = lv_plot", "let lv_plot = vecmax(lv_pairs)"]
+
+    assert "echo lv_stress_op_v = $&lv_plot" in named
+    assert "echo lv_stress_tran_v = $&lv_plot" in named
+    assert [line for line in named if line not in extra and not line.startswith("echo lv_stress_")] == \
+           [line for line in plain if not line.startswith("echo lv_stress_")]
+
+
 def test_print_with_nothing_probed_fails(tmp_path):
     bench = read("lv_pair_bench.spice").replace("*@ lv_stress xdut\n", "if 0\n*@ lv_stress xdut\nend\n")
     with pytest.raises(spice.SpiceError, match="no plot was probed"):
@@ -186,6 +220,12 @@ def test_print_with_nothing_probed_fails(tmp_path):
     ("*@ lv_stress_print", "*@ lv_stress xsink\n*@ lv_stress_print", "more than one instance"),
     (".control\n", "*@ lv_stress xdut\n.control\n", "outside the .control block"),
     ("GND lv_top", "GND lv_other", "no .subckt lv_other"),
+    ("*@ lv_stress xdut", "*@ lv_stress xdut lv-peak", "'lv-peak' is not a figure name"),
+    ("*@ lv_stress xdut", "*@ lv_stress xdut 2nd_v", "'2nd_v' is not a figure name"),
+    ("*@ lv_stress xdut", "*@ lv_stress xdut peak_v extra_v", "is not '\\*@ lv_stress INSTANCE'"),
+    ("*@ lv_stress xdut", "*@ lv_stress xdut lv_stress_v", "lv_stress_v is printed by lv_stress_print"),
+    ("*@ lv_stress xdut", "*@ lv_stress xdut lv_xdut_xsink_xm2_v", "lv_xdut_xsink_xm2_v is printed by lv_stress_print"),
+    ("*@ lv_stress xdut", "*@ lv_stress xdut peak_v\n*@ lv_stress xdut peak_v", "line 12: the figure peak_v is printed by line 11 too"),
 ])
 def test_bad_testbench_fails(old, new, message):
     bench = read("lv_bench.spice")
@@ -240,19 +280,36 @@ def test_missing_lvs_netlist_fails(tmp_path, capsys):
 # Real powerup testbench
 # --------------------------------------------------------------------------
 
-def test_powerup_counts_every_driver_device(tmp_path):
+DRIVER = ROOT / "build" / "netlists" / "driver.spice"
+
+
+def powerup_deck(folder):
     schematic = ROOT / "xschem" / "tb" / "powerup.sch"
-    driver = ROOT / "build" / "netlists" / "driver.spice"
-    for path in (schematic, driver):
+    for path in (schematic, DRIVER):
         if not path.is_file():
             pytest.fail(f"{path.relative_to(ROOT)} is missing")
 
-    output = tmp_path / "powerup.spice"
-    assert benches.main([str(schematic), "-o", str(output), "--lv-netlist", str(driver)]) == 0
-    deck = output.read_text()
+    output = folder / "powerup.spice"
+    assert benches.main([str(schematic), "-o", str(output), "--lv-netlist", str(DRIVER)]) == 0
+    return output.read_text()
+
+
+def test_powerup_counts_every_driver_device(tmp_path):
+    deck = powerup_deck(tmp_path)
 
     printed = re.findall(r"(?m)^echo lv_devices = (\d+)$", deck)
     instance = re.search(r"(?m)^(x\S+)\s.*\sdriver\s*$", deck, re.IGNORECASE)
     assert printed, "the powerup deck prints no lv_devices"
     assert instance, "the powerup deck places no driver"
-    assert {int(count) for count in printed} == {count_lv(driver.read_text(), "driver")}
+    assert {int(count) for count in printed} == {count_lv(DRIVER.read_text(), "driver")}
+
+
+def test_powerup_probes_both_ramp_orders(tmp_path):
+    deck = powerup_deck(tmp_path).splitlines()
+    analyses = [(number, line.split()[0]) for number, line in enumerate(deck) if re.match(r"(op|dc|tran)\b", line)]
+    ramps = [number for number, kind in analyses if kind == "tran"]
+    vcc_first = deck.index("echo lv_stress_vcc_first_v = $&lv_plot")
+    iref_first = deck.index("echo lv_stress_iref_first_v = $&lv_plot")
+
+    assert [kind for _, kind in analyses] == ["op", "dc", "tran", "tran"]
+    assert ramps[0] < vcc_first < ramps[1] < iref_first

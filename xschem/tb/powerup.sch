@@ -9,8 +9,9 @@ V {}
 S {}
 E {}
 T {vcc and iref are separate pins with no stated order. The deck takes every sg13_lv device's largest terminal-pair voltage
-at rest with iref at 100 uA and with iref at 0.} -40 -420 0 0 0.3 0.3 {}
-C {devices/vsource.sym} 0 -200 0 0 {name=Vcc value=CACE\{vdd\} savecurrent=false}
+at rest with iref at 100 uA, with iref swept down to 0, and over 1 us ramps of vcc and iref in both orders.
+Vcc and Iref carry a DC value beside the PWL, because ngspice's op would otherwise take the PWL's value at time 0.} -40 -420 0 0 0.3 0.3 {}
+C {devices/vsource.sym} 0 -200 0 0 {name=Vcc value="DC CACE\{vdd\} PWL(0 0 1u CACE\{vdd\})" savecurrent=false}
 N 0 -230 0 -250 {lab=vcc_feed}
 C {devices/lab_pin.sym} 0 -250 1 0 {name=p1 sig_type=std_logic lab=vcc_feed}
 N 0 -170 0 -150 {lab=GND}
@@ -25,7 +26,7 @@ N 0 -30 0 -50 {lab=iref_feed}
 C {devices/lab_pin.sym} 0 -50 1 0 {name=p4 sig_type=std_logic lab=iref_feed}
 N 0 30 0 50 {lab=iref_src}
 C {devices/lab_pin.sym} 0 50 3 0 {name=p5 sig_type=std_logic lab=iref_src}
-C {devices/isource.sym} 0 160 2 0 {name=Iref value=100u}
+C {devices/isource.sym} 0 160 2 0 {name=Iref value="DC 100u PWL(0 0 2u 0 3u 100u)"}
 N 0 130 0 110 {lab=iref_src}
 C {devices/lab_pin.sym} 0 110 1 0 {name=p6 sig_type=std_logic lab=iref_src}
 N 0 190 0 210 {lab=GND}
@@ -74,12 +75,39 @@ op
 let vcas_on_v = v(xdut.vcas)
 print vcas_on_v
 *@ lv_stress xdut
-alter @iref[dc] = 0
-op
-let vcas_off_v = v(xdut.vcas)
-let iq_off_ma = -1000*i(vcc)
+* iref swept from 100 uA down to 0, because a lone op at 0 found no solution at fast,
+* 85 C and 3.675 V, where the bias cell's loop nodes are held only by leakage
+dc Iref 100u 0 -5u
+let off = length(v(xdut.vcas)) - 1
+let vcas_off_v = v(xdut.vcas)[off]
+let iq_off_ma = -1000*i(vcc)[off]
 print vcas_off_v iq_off_ma
 *@ lv_stress xdut
+
+* 1 us ramps, held 1 us between them and 1.5 us after the second
+* Gear is used, because the stress is quasi-static over microsecond ramps.
+option method=gear
+
+* The default abstol and chgtol take four times as long and move no stress by
+* more than a few uV. Under iref the core switches on within a few ns once vcc
+* passes about 1.3 V, and steps of 5 ns stop there on 'timestep too small', so
+* the step is held to 2 ns.
+option abstol=1e-7 chgtol=1e-10
+
+* vcc first, iref from 2 us
+tran 2n 4.5u 0 2n
+let vcas_vcc_first_v = v(xdut.vcas)[length(v(xdut.vcas)) - 1]
+print vcas_vcc_first_v
+*@ lv_stress xdut lv_stress_vcc_first_v
+
+* iref first, vcc from 2 us
+let vdd_v = @vcc[dc]
+alter @vcc[pwl] = [ 0 0 2u 0 3u $&vdd_v ]
+alter @iref[pwl] = [ 0 0 1u 100u ]
+tran 2n 4.5u 0 2n
+let vcas_iref_first_v = v(xdut.vcas)[length(v(xdut.vcas)) - 1]
+print vcas_iref_first_v
+*@ lv_stress xdut lv_stress_iref_first_v
 
 *@ lv_stress_print
 .endc
