@@ -493,6 +493,33 @@ cooler than Q1, because an Nx = 1 device has 0.8 times the thermal resistance
 per emitter of an Nx = 10 one, so the core runs a few percent above the
 replica ratio, and most at fast.
 
+Under drive the Q2 base current still leaves the bases at every level. The
+table below lists it with the current of the regulator's shunt (the collector
+currents of Qs1 and Qs2) and vcas at the reference level, at the input 1 dB
+point and 5 dB past it (run: ``murpacells.study drive`` of 2026-12-21, the
+devices deck with the window means of these currents added). The two points
+are interpolated between the levels.
+
+==========  ======================  ========  ========  ==========  ========
+Corner      Point                   Input     ib2       Shunt       vcas
+==========  ======================  ========  ========  ==========  ========
+tt          reference               -16.5     -1.91     2.40        1.527 V
+tt          1 dB point              -0.06     -1.72     2.31        1.489 V
+fast        reference               -16.5     -2.53     3.09        1.642 V
+fast        1 dB point              -4.74     -6.53     6.99        1.651 V
+fast        5 dB past it            0.26      -3.09     3.89        1.571 V
+==========  ======================  ========  ========  ==========  ========
+
+Inputs are in dBm and currents in mA. At tt the point 5 dB past the 1 dB point
+lies beyond the bench's last level (3.5 dBm), so the study reports it as an
+error. At fast the regulator sinks 3.1 mA of reversed Q2 base current 5 dB
+past the 1 dB point, and 7.0 mA at the 1 dB point, with vcas between 1.54 and
+1.67 V over the whole sweep. With Qs1 and Qs2 taken out at fast, vcas sits at
+2.733 V at the reference level and rises to 2.840 V at -5.5 dBm, where the
+gain has already fallen 8.3 dB, and the run stops on 'timestep too small' at
+a Q2 device at -3.5 dBm. The study records only that error, so these figures
+come from a rerun of its deck in its own folder.
+
 8.2 Simulator options
 ~~~~~~~~~~~~~~~~~~~~~
 
@@ -576,13 +603,8 @@ it.
 
 - The pulse bench gives no ring-down figure with the bias cell (section 8.4),
   and no odd-mode fault is planted.
-- The powerup bench holds the sg13_lv devices at rest only. The 1 us ramps of
-  vcc and iref in either order are not in it, because one ramp transient of
-  the driver ran past ten minutes.
 - One compression sample of 40 (seed 27) and the efficiency run at fast stop
   on 'timestep too small' at a Q1 device near their top levels.
-- The Q2 base current and the cascode node are recorded at rest only, not at
-  the 1 dB point.
 - The driver's signoff run is slower by the bias cell's 1.7 times per
   transient and by the quiescent, powerup and pulse benches. On this machine
   the clean clone's ``.ci/run`` had not finished 55 minutes after it started,

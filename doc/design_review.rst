@@ -41,7 +41,7 @@ in the table below.
      - blocks sign-off and device ratings
      - VBE multiplier shunt regulator on the cascode node, sinking at least 3 mA, with Rb2 at most 50 ohm and its current in the budget. Project rows q1_vce_peak and vcas_shift (1.2, 1.5, 1.7).
      - quiescent bench at three corners (sign of the Q2 base current, vcas_v). devices bench at fast driven 5 dB past the 1 dB point, printing vcas_shift_mv and q1_vce_peak_v.
-     - covered on the schematic. The bias cell's VBE multiplier (two npn13G2 of Nx = 10) holds vcas at 1.43 to 1.67 V over the corners and crossings and sinks the six Q2 base currents, which leave the base by 1.0 to 2.4 mA at rest; without it vcas reaches 2.69 V at fast (``murpacells.study bias`` of 2026-12-21, doc/design.rst section 8.1). A scratch rerun of the signoff devices deck of 2026-12-21 reads 1.26 V and 25.0 mV at fast; tt and slow were met (0.91 V, 28.2 mV and 0.77 V, 43.7 mV) before R1a went to 11 um and have not been rerun. Rb2 is held at or below 50 ohm at every resistor corner by the test of the unit cell's element values. The rows are held on the extracted netlist once a layout exists.
+     - covered on the schematic. The bias cell's VBE multiplier (two npn13G2 of Nx = 10) holds vcas at 1.43 to 1.67 V over the corners and crossings and sinks the six Q2 base currents, which leave the base by 1.0 to 2.4 mA at rest; without it vcas reaches 2.69 V at fast (``murpacells.study bias`` of 2026-12-21, doc/design.rst section 8.1). Under drive at fast the Q2 bases push 6.5 mA out at the 1 dB point and 3.1 mA 5 dB past it, which the shunt sinks with vcas between 1.54 and 1.67 V over the sweep; without the shunt vcas rises to 2.84 V and the run stops (``murpacells.study drive`` of 2026-12-21). A scratch rerun of the signoff devices deck of 2026-12-21 reads 1.26 V and 25.0 mV at fast; tt and slow were met (0.91 V, 28.2 mV and 0.77 V, 43.7 mV) before R1a went to 11 um and have not been rerun. Rb2 is held at or below 50 ohm at every resistor corner by the test of the unit cell's element values. The rows are held on the extracted netlist once a layout exists.
    * - 2
      - CI time budget
      - The bare core took 0.18 to 0.30 ms per time step. A 300 ns ramp at 0.9 ps is 330,000 steps, or 83 to 98 s per run before extraction. The 43 compression runs cost 60 to 70 CPU minutes, and the 1.2 us two-tone ramps push CI past 70 minutes on 2 cores.
@@ -55,7 +55,7 @@ in the table below.
      - blocks the p2t row in the full run
      - Each level is held constant for a dwell (2 tau in CI, 5 tau in the full run) and then for one window (3.3).
      - spectrum tests on synthetic stepped and ramped two-tone files with a known IM3. Stepped against ramped OP1dB at fast.
-     - partly covered. The compression and two-tone benches hold each level for an 11 ns dwell (27 ns at 100 MHz) before the window. tests/test_spectrum.py holds the recomputation to synthetic stepped and ramped two-tone files with a known IM3, and tests/test_driver_benches.py holds the bench figures at tt to it within 0.2 dB and 1 percentage point. Stepped against ramped OP1dB at fast has not been run.
+     - partly covered. The compression and two-tone benches hold each level for an 11 ns dwell (27 ns at 100 MHz) before the window. tests/test_spectrum.py holds the recomputation to synthetic stepped and ramped two-tone files with a known IM3, and tests/test_driver_benches.py holds the bench figures on a behavioural stand-in driver to it within 0.2 dB and 1 percentage point, since signoff runs the benches on the driver itself. Stepped against ramped OP1dB at fast has not been run.
    * - 4
      - Quiescent current and self-heating
      - iq came out at 48.6, 46.0 and 53.1 mA (tt, slow, fast) against 44 mA planned. Q1 heats by 21 to 25 K and the Nx = 1 replica by 10.6 K, so the core runs 11 to 22 % above its mirror ratio. The kit gives every npn13G2 a 10 % area spread, so a single replica puts an 11 % sigma on iq, about 72 mA at 3 sigma at fast.
@@ -120,7 +120,7 @@ rules are listed in the table below.
      - bias cell (1.5, 2, 3.2)
      - With vcc at 3.675 V and iref still at 0, the mirror gate sits at 0 V while the PMOS diode pulls its drain towards vcc, about 3.3 V gate to drain against a 1.65 V rating, and the quiescent bench only prints these voltages at 100 uA.
      - A binding project row limits the largest gate-to-terminal voltage of every sg13_lv device to 1.65 V at every corner, with iref at 0 and at 100 uA, and during vcc ramps with either pin applied first.
-     - partly built. The turnaround mirror is sg13_hv, and the sg13_lv mirror's output is cascoded by an npn13G2 whose base is set by vcc alone. The powerup bench probes every sg13_lv device of the LVS schematic (all six terminal pairs) with iref at 100 uA and at 0, and the row lv_stress_v holds it at every corner and every combination of 3.325 and 3.675 V with -40 and 85 C. The 1 us ramps of vcc and iref are not in the bench, because one ramp transient of the driver ran past ten minutes, so the case stays listed as murpacells:miss:review2-3 in signoff/pending.
+     - built. The turnaround mirror is sg13_hv, and the sg13_lv mirror's output is cascoded by an npn13G2 whose base is set by vcc alone. The powerup bench probes every sg13_lv device of the LVS schematic (all six terminal pairs) with iref at 100 uA, with iref swept down to 0, and over 1 us ramps of vcc and iref in either order, and prints each order's own figure. The row lv_stress_v holds it at every corner and every combination of 3.325 and 3.675 V with -40 and 85 C. All 12 runs give 0.513 to 0.565 V, the largest at fast, -40 C and 3.675 V in the vcc-first order (``signoff sim signoff/driver.toml powerup --out build/signoff/pu-main`` of 2026-12-21), so murpacells:miss:review2-3 is dropped from signoff/pending.
    * - 4
      - two-tone bench (3.3, 3.4)
      - Only the 1 GHz deck is gated. With a 5.4 ns thermal time constant (corner near 29 MHz) the ripple at 100 MHz is about ten times larger, so a driver with 10.4 dBm at 1 GHz and 9.5 dBm at 100 MHz at slow still gets SIGNOFF PASS.
