@@ -231,15 +231,24 @@ interpolation does not move a mean.
 6.3 Levels
 ~~~~~~~~~~
 
-The compression bench holds a reference at -16.5 dBm and then 2 dB steps from
--7.5 to 2.5 dBm. The steps were placed 6 dB below to 4 dB above the input
-1 dB point of tt with the earlier inductor model (-1.5 dBm). With the slab
-model the input 1 dB point is -2.8 dBm at tt, -1.0 dBm at slow and -6.8 dBm
-at fast (section 7), so every corner still has a step below and above it,
-and the reference lies 10 dB below the 1 dB point at fast. The efficiency
-bench continues these levels in 1 dB steps to 10.5 dBm and prints
-``pae_peak_pct`` only when the highest PAE lies between its first and last
-level. The devices bench holds 2 dB steps from -7.5 to 2.5 dBm and a last
+The compression bench holds a reference at -16.5 dBm for 3 ns and then 2 dB
+steps from -5.5 to 2.5 dBm, each for the full dwell. With the bias cell the
+input 1 dB point lies at -0.06 dBm at tt and -4.74 dBm at fast
+(``murpacells.study drive`` of 2026-12-21, section 8.1) and near 0.1 dBm at
+slow (the compression run of section 6.4), so every corner has a step below
+and above it. The reference starts from the operating point, where the devices
+already sit near their temperature at that drive, so it needs no thermal dwell
+of its own. The bench held seven levels from -7.5 dBm with an 11 ns reference
+until the CI time of section 6.4 ran out. Against that bench, both at 1.19 ps,
+OP1dB reads 0.001 dB lower at tt and slow and 0.021 dB higher at fast, where
+the reference gain reads 0.028 dB higher, and the run takes 0.76 times the
+time points (scratch runs of the compression deck of 2026-12-21, from a script
+that was not kept). A 6 ns reference read OP1dB 0.033 dB higher at fast in the
+same set of runs, so the shorter one is kept.
+
+The efficiency bench holds the earlier seven levels and continues them in
+1 dB steps to 10.5 dBm. It prints ``pae_peak_pct`` only when the highest PAE
+lies between its first and last level. The devices bench holds 2 dB steps from -7.5 to 2.5 dBm and a last
 level at 3.5 dBm, which ends 4.5 dB past the 1 dB point at slow. It held 1 dB
 steps over the same span until the CI time of section 6.4 ran out, and the
 peak Q1 VCE and cascode shift at fast read 1.256 V and 24.8 mV with the 2 dB

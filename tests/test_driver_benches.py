@@ -68,7 +68,7 @@ def recompute(folder, bench, command, extra=()):
 @pytest.fixture(scope="module")
 def compression(tmp_path_factory):
     folder = tmp_path_factory.mktemp("compression")
-    return run_deck(folder, "compression", standin()), recompute(folder, "compression", "compression")
+    return run_deck(folder, "compression", standin(ceiling=4.5)), recompute(folder, "compression", "compression")
 
 
 @pytest.fixture(scope="module")
