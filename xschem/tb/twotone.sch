@@ -92,9 +92,11 @@ let max_step        = step/1.5
 let ramp_steps      = 40
 
 * Only the two planned spacings fit whole periods of both tones in a window of the grid.
+* The 1 GHz run of CI steps 2 dB, which read p2t 0.031 dB higher at tt and 0.105 dB
+* lower at fast than 1 dB steps, in 0.45 to 0.6 times the time.
 let level_step_db   = 0
 if spacing_hz eq 1e9
-  let level_step_db = 1
+  let level_step_db = 2
   let dwell_steps   = 20*308
 end
 if spacing_hz eq 100e6
