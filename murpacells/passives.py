@@ -31,6 +31,7 @@ SUBSTRATE_RESISTIVITY = 0.5
 W_MIN   = 2e-6
 S_MIN   = 2.1e-6
 FEED    = 30e-6                         # feed from the pin centre to the outer turn
+ABSENT_PATH = 1e-3                      # ohm, least value of the TopMetal1 and TopVia2 resistors
 GRID    = 0.005                         # um, the grid of GridFix
 OCTAGON = 8 * math.tan(math.pi / 8)     # perimeter over width across flats
 
@@ -521,10 +522,11 @@ def inductor2(w=2e-6, s=2.1e-6, d=15.48e-6, nr_r=1, stack=None):
     stack = stack or read_stack()
     geometry = spiral_geometry(w, s, d, nr_r)
     form = FORMS["spiral"]
-    metals = ((stack.top, stack.top.sheet * geometry.top / w, form.depth(w, stack.top.thickness)),)
-    if geometry.lower > 0:
-        metals += ((stack.lower, stack.lower.sheet * geometry.lower / w, form.depth(w, stack.lower.thickness)),)
-    contact = geometry.landings * stack.via / geometry.vias if geometry.landings else 0.0
+    # the absent TopMetal1 path and vias of nr_r = 1 carry ABSENT_PATH, as in the subcircuit
+    lower = max(stack.lower.sheet * geometry.lower / w, ABSENT_PATH)
+    metals = ((stack.top, stack.top.sheet * geometry.top / w, form.depth(w, stack.top.thickness)),
+              (stack.lower, lower, form.depth(w, stack.lower.thickness)))
+    contact = max(geometry.landings * stack.via / geometry.vias if geometry.landings else 0.0, ABSENT_PATH)
     capacitance = w * (geometry.top * stack.top.plate + geometry.lower * stack.lower.plate) / 2
     substrate = spreading(w * (geometry.top + geometry.lower) / 2)
     return Model(spiral_inductance(w, s, d, nr_r), metals, contact, capacitance, substrate)
@@ -605,15 +607,16 @@ def inductor2_subckt(stack):
         f".param dlower   = {{{FORMS['spiral'].expression('w', lower.thickness)}}}",
         f".param cend     = {{({number(top.plate)}*top + {number(lower.plate)}*lower)*w/2}}",
         f".param rsub     = {{{number(SUBSTRATE_RESISTIVITY / 4 * math.sqrt(2 * math.pi))}/sqrt((top + lower)*w)}}",
-        "* nr_r = 1 has no TopMetal1 or TopVia2, whose resistors are held at 1 nohm to avoid zero values",
-        ".param rlow     = {max(rlower, 1e-9)}",
+        "* nr_r = 1 has no TopMetal1 or TopVia2. Their resistors are held at 1 mohm, because at 1 nohm",
+        "* the ladder's inductors of 1e-21 H left Newton unable to settle their currents.",
+        f".param rlow     = {{max(rlower, {number(ABSENT_PATH)})}}",
         "L1 LA 10 {lsheet}",
     ]
     ladder, node = ladder_lines(top, "rtop", "dtop", 10, "passives_topmetal2")
     lines += ladder
     ladder, node = ladder_lines(lower, "rlow", "dlower", int(node), "passives_topmetal1")
     lines += ladder
-    lines += [f"R{node} {node} LB {{max(contact, 1e-9)}}"]
+    lines += [f"R{node} {node} LB {{max(contact, {number(ABSENT_PATH)})}}"]
     return lines + shunt_lines("LA", "LB", 40) + [".ends inductor2"]
 
 

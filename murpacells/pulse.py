@@ -203,8 +203,9 @@ def control_lines(pairs):
         "",
         "* pulses",
         "save " + " ".join(nodes),
-        # The print step is half the largest step. With the two equal, one 3 ns
-        # slot of the driver ran past 400 s where it now takes about 20 s.
+        # At the largest step of 0.5 ps a 60 GHz tank reads its decay over a slot
+        # within 0.4 dB, and at 1 ps 1.4 dB short. The print step is half of it,
+        # because with the two equal one 3 ns slot of the driver ran past 400 s.
         f"tran {STEP / 2:.12g} {count * SLOT:.12g} 0 {STEP:.12g}",
         "linearize",
     ]

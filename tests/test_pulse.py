@@ -2,6 +2,7 @@
 # test_pulse.py   pulse_line command bench on stub netlists
 # ==========================================================================
 
+import math
 import re
 
 import numpy as np
@@ -81,6 +82,19 @@ TANK_PAIRS = [("tank", "x1.t", "x2.t"), ("link", "x1.t", "mid")]
 # A negative conductance of 0.8 mS outweighs the 0.63 mS of the odd mode's loads.
 NEGATIVE = "Gneg t gnd t gnd -0.8m"
 
+# One parallel RLC tank between a and g, whose envelope falls as exp(-t/tau)
+LONE_TANK = """\
+.subckt driver rf_in rf_out vcc iref gnd
+Vground g gnd 0
+Ltank a g {inductance!r}
+Ctank a g {capacitance!r}
+Rtank a g {resistance!r}
+.ends
+"""
+
+TANK_CAPACITANCE = 50e-15     # F
+TANK_TAU         = 1e-9       # s, about -20 dB from the first window to the late one
+
 
 @pytest.fixture
 def bench(tmp_path, monkeypatch):
@@ -106,6 +120,36 @@ def run(template, capsys):
     code = pulse.main([str(template)])
     out, err = capsys.readouterr()
     return code, out, err
+
+
+def lone_tank(frequency, tau, capacitance=TANK_CAPACITANCE):
+    inductance = 1 / ((2 * math.pi * frequency) ** 2 * capacitance)
+    return LONE_TANK.format(inductance=inductance, capacitance=capacitance, resistance=tau / (2 * capacitance))
+
+
+def tank_voltage(time, frequency, tau, capacitance=TANK_CAPACITANCE):
+    """Voltage of the lone tank from the start of the bench's pulse, by superposing four ramp responses."""
+    omega = 2 * math.pi * frequency
+    sigma = 1 / tau
+    damped = math.sqrt(omega ** 2 - sigma ** 2)
+
+    def ramp(t):
+        t = np.maximum(t, 0.0)
+        ring = np.exp(-sigma * t) * (np.cos(damped * t) + sigma / damped * np.sin(damped * t))
+        return np.where(t > 0, (1 - ring) / (capacitance * omega ** 2), 0.0)
+
+    edge, width = ringdown.PULSE_EDGE, ringdown.PULSE_WIDTH
+    slope = ringdown.PULSE_AMPLITUDE / edge
+    return slope * (ramp(time) - ramp(time - edge) - ramp(time - edge - width) + ramp(time - 2 * edge - width))
+
+
+def hand_ringdown_db(frequency, tau):
+    step = 0.01e-12
+    first = np.arange(0, ringdown.FIRST_WINDOW + step / 2, step)
+    end = ringdown.SLOT - ringdown.PULSE_DELAY
+    late = np.arange(end - ringdown.LATE_WINDOW, end + step / 2, step)
+    peak = np.max(np.abs(tank_voltage(first, frequency, tau)))
+    return 20 * math.log10(np.max(np.abs(tank_voltage(late, frequency, tau))) / peak)
 
 
 def figures(out):
@@ -151,8 +195,8 @@ def test_generated_deck():
     assert "let slot_start_s = vector(3)*3e-09 + 2e-10" in control
     assert "let slot_stop_s = (vector(3) + 1)*3e-09" in control
     assert "wrdata pulse_line.sched slot_stop_s" in control
-    assert "tran 5e-13 9e-09 0 1e-12" in control
-    assert control.index("linearize") > control.index("tran 5e-13 9e-09 0 1e-12")
+    assert "tran 2.5e-13 9e-09 0 5e-13" in control
+    assert control.index("linearize") > control.index("tran 2.5e-13 9e-09 0 5e-13")
     assert [line for line in control if line.startswith("let vd_")] == [
         "let vd_base_a = v(xdut.x1.b1) - v(xdut.x2.b1)",
         "let vd_collector_a = v(xdut.x1.c1) - v(xdut.x2.c1)",
@@ -268,6 +312,40 @@ def test_negative_resistance_does_not_decay(bench, capsys):
     table = figures(out)
     assert table["ringdown_tank_db"] > 10
     assert table["ringdown_db"] == table["ringdown_tank_db"]
+
+
+# --------------------------------------------------------------------------
+# Integration settings against a tank of known Q
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("frequency", [60e9, 28e9])
+def test_tank_reads_its_own_decay(bench, capsys, frequency):
+    paths = bench(netlist=lone_tank(frequency, TANK_TAU), pairs=[("tank", "a", "g")])
+    code, out, err = run(paths["template"], capsys)
+    assert code == 0, err
+    expected = hand_ringdown_db(frequency, TANK_TAU)
+    assert -26 < expected < -18
+    assert figures(out)["ringdown_tank_db"] == pytest.approx(expected, abs=1.0)
+
+
+def test_tank_decay_off_by_more_than_a_decibel_shows(bench, capsys):
+    """With tau 8 % short the tank falls 1.7 dB further over the slot than the hand figure for the nominal tau."""
+    shorter = TANK_TAU * 0.92
+    paths = bench(netlist=lone_tank(28e9, shorter), pairs=[("tank", "a", "g")])
+    code, out, err = run(paths["template"], capsys)
+    assert code == 0, err
+    measured = figures(out)["ringdown_tank_db"]
+    assert measured == pytest.approx(hand_ringdown_db(28e9, shorter), abs=1.0)
+    assert measured < hand_ringdown_db(28e9, TANK_TAU) - 1.0
+
+
+def test_damped_integration_shows_on_the_tank(bench, capsys):
+    """xmu below 0.5 damps the trapezoidal rule, and the tank then decays faster than by hand."""
+    template = TEMPLATE.replace("**** begin user architecture code\n", "**** begin user architecture code\n.option xmu=0.45\n")
+    paths = bench(netlist=lone_tank(60e9, TANK_TAU), pairs=[("tank", "a", "g")], template=template)
+    code, out, err = run(paths["template"], capsys)
+    assert code == 0, err
+    assert figures(out)["ringdown_tank_db"] < hand_ringdown_db(60e9, TANK_TAU) - 1.0
 
 
 def test_failed_simulation_fails(bench, capsys):

@@ -21,7 +21,7 @@ PULSE_DELAY     = 0.2e-9        # s, from the start of a slot to its pulse
 PULSE_AMPLITUDE = 1e-3          # A
 PULSE_EDGE      = 5e-12         # s, rise and fall
 PULSE_WIDTH     = 10e-12        # s, flat top
-STEP            = 1e-12         # s, largest time step and output grid
+STEP            = 0.5e-12       # s, largest time step and output grid
 
 # --------------------------------------------------------------------------
 # Ring-down windows
