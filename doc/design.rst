@@ -602,20 +602,73 @@ Q1 emitter to ground       L with R                                1.17 pH, 87 m
 Cb to the Q2 base          L with R                                0.91 pH, 237 mohm
 =========================  ======================================  ==================
 
-With the bias cell in place the bench does not yet give a figure. At tt it
-stopped on 'timestep too small' in the replica 2.2 ns into its first slot
-(``signoff sim`` of 2026-12-21 with both simulator options), and the same run
-of one slot with an ideal bias line instead of Qf2 stopped at a Q1 emitter.
-Without the bias cell, on ideal vb and vcas sources, one slot ran clean. So
-the rows ringdown and ringdown_mc are listed in signoff/pending with that
-reason, and no odd-mode fault is planted yet, because no figure would judge
-it.
+The figures at each corner and in the two mismatch samples at tt are listed
+below (run: ``signoff sim signoff/driver.toml pulse_line --out
+build/signoff/pl-all`` of 2026-12-21). Each is 20 log10 of the late peak over
+the first peak of the pair's difference voltage, and every first peak lies
+between 6.7 and 7.1 mV, above the 1 mV floor.
+
+=================  ========  ========  ========  ==================
+Pair               tt        slow      fast      Mismatch, tt
+=================  ========  ========  ========  ==================
+bases, segment a   -66.1     -63.1     -71.3     -66.1 to -67.2
+bases, b and c     -66.1     -63.1     -71.3     -65.9 to -67.1
+collectors         -87.1     -91.9     -83.1     -86.9 to -88.0
+segment outputs    -126.6    -132.8    -120.2    -125.3 to -131.6
+segment inputs     -169.0    -177.1    -153.1    -167.0 to -171.3
+ringdown_db        -66.12    -63.05    -71.31    -66.04 and -65.92
+=================  ========  ========  ========  ==================
+
+Figures are in dB against the -20 dB of the rows. The bases of a segment ring
+down slowest, and the late peak of every pair is a small remainder of the
+pulse rather than a growing mode.
+
+The transient of this bench first stopped on 'timestep too small' within its
+first slot whenever the bias cell was in place. The cause was the spiral model
+of ``murpacells.passives``, which held the absent TopMetal1 path of a one-turn
+spiral at 1 nOhm (doc/passives.rst, section 1). The driver's eight spirals
+are all one-turn, and Newton could not settle the currents of their 1e-21 H
+ladder inductors. The circuit failed without any pulse, so neither the pulses
+nor the bias loop were at fault. With the path at 1 mOhm the bench runs with
+ngspice's default tolerances, and the compression deck at tt moved by
+0.003 dB.
+
+The bench steps at most 0.5 ps with the trapezoidal rule. tests/test_pulse.py
+runs the bench on a lone parallel RLC tank with a 1 ns decay at 28 and
+60 GHz, and each reads within 1 dB of the tank's exact response to the
+bench's pulse. At 1 ps the 60 GHz tank read 1.35 dB short of its decay, an
+error that hides decay rather than growth. Any damping of the rule (xmu under
+0.5) shows as a tank that decays far faster than by hand, which a further
+case of the test holds. One run takes 1 to 3 minutes on one thread.
+
+The planted odd-mode case (tests/faults/q2_damping_removed.patch) replaces
+Rb2 and Rd of every unit cell by metal, so that each Q2 base sits on Cb
+alone. It does not make the unit cells oscillate. The table below lists the
+worst ring-down at tt for it and for the stronger cases that were tried in
+search of one that would (scratch runs of the pulse deck of 2026-12-21 on the
+netlist of the tt run above, each with the named change in every unit cell).
+
+==============================================  ============
+Case                                            ringdown_db
+==============================================  ============
+design                                          -66.12
+Rb2 and Rd shorted (the planted case)           -65.97
+Rd shorted                                      -66.10
+Rb2 and Rd shorted, Lcb 45 pH                   -65.97
+Rb2 and Rd shorted, Lcb 200 pH                  -65.96
+Cb taken out                                    -65.67
+50 pH at each Q1 emitter                        -66.46
+Rs shorted                                      -125.63
+==============================================  ============
+
+The slowest remainder is the RC tail of Rs and Cs at the Q1 bases, which
+taking Rs out removes. The odd modes are damped by the unit cells' loads and
+bases, so the ringdown row cannot fail on the planted case, and the case is
+listed as murpacells:miss:odd-mode-fault.
 
 9 Open points
 -------------
 
-- The pulse bench gives no ring-down figure with the bias cell (section 8.4),
-  and no odd-mode fault is planted.
 - One compression sample of 40 (seed 27) and the efficiency run at fast stop
   on 'timestep too small' at a Q1 device near their top levels.
 - The driver's signoff run is slower by the bias cell's 1.7 times per

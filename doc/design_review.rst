@@ -110,12 +110,12 @@ rules are listed in the table below.
      - pulse bench (1.6, 3.2)
      - Every pulse terminal (rf_in, rf_out, vcc, iref, cascode node) drives both UCs of a segment equally and is a null of their antiphase mode, so an unstable odd mode is barely excited, does not show in ringdown_db, and the row passes.
      - The pulse bench injects antiphase current pulses between the bases and between the collectors of the UCs of a segment, and between segments. Ring-down is computed from the difference voltages, and at least one run has device mismatch enabled.
-     - built, no figure yet. ``murpacells.pulse`` drives the ten pairs on the line-aware netlist and ``murpacells.rf.ringdown`` reads their ring-down, with its own tests. With the bias cell the driver's transient stops on 'timestep too small' within the first slot (doc/design.rst section 8.4), so the case stays listed as murpacells:miss:review2-1 in signoff/pending.
+     - built. ``murpacells.pulse`` drives the ten pairs on the line-aware netlist and ``murpacells.rf.ringdown`` reads their ring-down, with its own tests, among them a lone tank of known decay at 28 and 60 GHz. The worst pair reads -63.05 dB at slow and -65.92 dB in the worse of the two mismatch samples at tt (``signoff sim signoff/driver.toml pulse_line --out build/signoff/pl-all`` of 2026-12-21, doc/design.rst section 8.4), so murpacells:miss:review2-1 is dropped. The planted odd-mode case does not make the cells oscillate and is listed as murpacells:miss:odd-mode-fault.
    * - 2
      - line-aware netlist (1.6, 3.2, 5.2)
      - The pulse bench runs on the R-C extraction, which lacks the feed, Q2 base to Cb and Q1 emitter inductance that closes an odd-mode loop between UCs (20 pH per Cb took mu from 1.01 to 0.83), and mu_line cannot see odd modes.
      - The pulse bench runs on the line-aware netlist at all three corners, and that ring-down figure is the binding one.
-     - built, no figure yet. ``murpacells.extract.line_aware`` inserts the feed, emitter and Cb-path inductance from the drawn geometry, and the pulse bench runs on it at every corner. It gives no figure yet (row 1), so the case stays listed as murpacells:miss:review2-2 in signoff/pending.
+     - built. ``murpacells.extract.line_aware`` inserts the feed, emitter and Cb-path inductance from the drawn geometry, and the pulse bench runs on it at every corner and gives a figure at each (row 1), so murpacells:miss:review2-2 is dropped.
    * - 3
      - bias cell (1.5, 2, 3.2)
      - With vcc at 3.675 V and iref still at 0, the mirror gate sits at 0 V while the PMOS diode pulls its drain towards vcc, about 3.3 V gate to drain against a 1.65 V rating, and the quiescent bench only prints these voltages at 100 uA.

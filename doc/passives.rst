@@ -36,7 +36,13 @@ substrate, in series with a substrate resistance.
 - R is the sheet resistance times the squares of the trace centre line, plus
   the TopVia2 arrays of a spiral of more than one turn. The sheet resistance
   and thickness are read from the kit's ITF stack (TopMetal2 11 mOhm per
-  square and 3 um, TopMetal1 18 mOhm and 2 um).
+  square and 3 um, TopMetal1 18 mOhm and 2 um). A one-turn spiral has no
+  TopMetal1 path or TopVia2 array, and both are held at 1 mOhm in the model
+  and in its subcircuit, which adds 2 mOhm at DC. At 1 nOhm the subcircuit's
+  TopMetal1 ladder carried inductors of about 1e-21 H, whose currents ngspice's
+  Newton iteration could not settle, and the pulse bench of the driver stopped
+  on 'timestep too small'. The compression deck at tt moved by 0.003 dB with
+  the change (scratch runs of 2026-12-21).
 - The trace's internal impedance is that of a slab of depth a with the field
   on one face, Z = R_dc (ka) coth(ka), with k = (1 + j)/delta. Its real part
   is R(f), and its imaginary part over omega is the internal inductance,
