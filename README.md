@@ -11,7 +11,7 @@ Two commands do everything on a fresh machine of the project's kind (the PDK in 
 | `make`      | builds every layout and schematic netlist, converts the testbenches, and characterises hbt_cell at the three locked corners with CACE |
 | `make test` | the above, the unit tests, the project's layout checks (`make check-layout`, `make check-nets`), `signoff run signoff/primitives.toml` and `signoff run signoff/driver.toml -D spacing=ci` |
 
-CI runs `.ci/run`, which installs the Python packages and then calls `make test`. CACE 2.13 is installed from PyPI into `build/venv-cace` on first use.
+CI runs `.ci/run`, which installs the Python packages, builds with `make -j2 all` and then calls `make test`. CACE 2.13 is installed from PyPI into `build/venv-cace` on first use.
 
 ## 2 Sign-off
 
