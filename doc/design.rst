@@ -231,24 +231,39 @@ interpolation does not move a mean.
 6.3 Levels
 ~~~~~~~~~~
 
-The compression bench holds a reference at -16.5 dBm for 3 ns and then 2 dB
-steps from -5.5 to 2.5 dBm, each for the full dwell. With the bias cell the
+The compression bench holds a reference at -16.5 dBm for 3 ns and then 2.5 dB
+steps from -5.5 to 2.0 dBm, each for the full dwell. With the bias cell the
 input 1 dB point lies at -0.06 dBm at tt and -4.74 dBm at fast
 (``murpacells.study drive`` of 2026-12-21, section 8.1) and near 0.1 dBm at
-slow (the compression run of section 6.4), so every corner has a step below
-and above it. The reference starts from the operating point, where the devices
-already sit near their temperature at that drive, so it needs no thermal dwell
-of its own. The bench held seven levels from -7.5 dBm with an 11 ns reference
-until the CI time of section 6.4 ran out. Against that bench, both at 1.19 ps,
-OP1dB reads 0.001 dB lower at tt and slow and 0.021 dB higher at fast, where
-the reference gain reads 0.028 dB higher, and the run takes 0.76 times the
-time points (scratch runs of the compression deck of 2026-12-21, from a script
-that was not kept). A 6 ns reference read OP1dB 0.033 dB higher at fast in the
-same set of runs, so the shorter one is kept.
+slow (the compression runs below), so every corner has a step below and above
+it. The reference starts from the operating point, where the devices already
+sit near their temperature at that drive, so it needs no thermal dwell of its
+own. The bench held seven levels from -7.5 dBm in 2 dB steps with an 11 ns
+reference until the CI time of section 6.4 ran out. The table below lists
+OP1dB for each form of the bench, all at 1.19 ps (scratch runs of the
+compression deck of 2026-12-21, from a script that was not kept; the last
+column's runs have the spiral model of doc/passives.rst, the others the
+earlier one, which moved OP1dB at tt by 0.003 dB).
 
-The efficiency bench holds the earlier seven levels and continues them in
-1 dB steps to 10.5 dBm. It prints ``pae_peak_pct`` only when the highest PAE
-lies between its first and last level. The devices bench holds 2 dB steps from -7.5 to 2.5 dBm and a last
+============  =====================  ======================  =======================
+Corner        6 steps of 2 dB,       5 steps of 2 dB,        4 steps of 2.5 dB,
+              11 ns reference        3 ns reference          3 ns reference
+============  =====================  ======================  =======================
+tt            19.225 dBm             19.224 dBm              19.234 dBm
+slow          15.307 dBm             15.306 dBm              15.245 dBm
+fast          19.384 dBm             19.405 dBm              19.370 dBm
+============  =====================  ======================  =======================
+
+The 2.5 dB steps move OP1dB by -0.066 to +0.013 dB against the 2 dB steps
+with the same model (15.312 and 19.221 dBm at slow and tt), mostly
+downwards, and take 0.62 times the time points of the seven-level bench. At
+fast the short reference reads the reference gain 0.028 dB higher than the
+full dwell, and a 6 ns reference read OP1dB 0.033 dB higher than the 11 ns one
+in the same set of runs, so the shorter one is kept.
+
+The efficiency bench holds a 3 ns reference and 2 dB steps from -5.5 to
+2.5 dBm, and continues in 1 dB steps to 10.5 dBm. It prints ``pae_peak_pct``
+only when the highest PAE lies between its first and last level. The devices bench holds 2 dB steps from -7.5 to 2.5 dBm and a last
 level at 3.5 dBm, which ends 4.5 dB past the 1 dB point at slow. It held 1 dB
 steps over the same span until the CI time of section 6.4 ran out, and the
 peak Q1 VCE and cascode shift at fast read 1.256 V and 24.8 mV with the 2 dB

@@ -418,12 +418,16 @@ def cells(driver, folder, jobs):
     return lines
 
 
+STEP_LINES = {"let level_step_db   = 2.5": "let level_step_db   = 1",
+              "let levels          = 7.5/level_step_db + 2": "let levels          = 8/level_step_db + 2"}
+
+
 def one_db_steps(body):
-    """The compression deck with 1 dB steps between its levels, as first planned."""
-    lines = [line.replace("let level_step_db   = 2", "let level_step_db   = 1") for line in body]
-    if lines == body:
-        raise StudyError("the deck has no 'let level_step_db = 2' line")
-    return lines
+    """The compression deck with 1 dB steps from its first driven level, as first planned."""
+    for line in STEP_LINES:
+        if sum(text.strip() == line for text in body) != 1:
+            raise StudyError(f"the deck has no single '{line}' line")
+    return [STEP_LINES.get(line.strip(), line) for line in body]
 
 
 def timing(driver, folder, jobs):

@@ -126,6 +126,16 @@ def test_step_edit_without_one_step_line_fails(body):
         study.finer_step(body)
 
 
+def test_one_db_steps_edit():
+    body = ["* compression", "let level_step_db   = 2.5", "let levels          = 7.5/level_step_db + 2", "tran ..."]
+    assert study.one_db_steps(body) == ["* compression", "let level_step_db   = 1",
+                                        "let levels          = 8/level_step_db + 2", "tran ..."]
+    with pytest.raises(study.StudyError, match="no single 'let levels"):
+        study.one_db_steps(body[:2])
+    with pytest.raises(study.StudyError, match="no single 'let level_step_db"):
+        study.one_db_steps(["let level_step_db   = 2", *body[2:]])
+
+
 def test_inductive_core_cannot_be_resonated():
     with pytest.raises(study.StudyError, match="capacitive"):
         study.loadpull_deck(NETLIST, "tt", 48, complex(1 / 300, -0.01), complex(1 / 250, 0.02))

@@ -90,11 +90,11 @@ let step            = 1/(20*f0)
 let max_step        = step/1.5
 let ramp_steps      = 40
 
-* Levels: a reference 15 dB below the 1 dB point, then steps from 4 dB below to 4 dB
-* above it. The steps are 2 dB rather than 1 dB to keep the 40 mismatch runs within
-* the CI time, and the study records what that moves.
-let level_step_db   = 2
-let levels          = 8/level_step_db + 2
+* Levels: a reference 15 dB below the 1 dB point, then steps from 4 dB below to 3.5 dB
+* above it. The steps are 2.5 dB rather than 1 dB to keep the 40 mismatch runs within
+* the CI time, and the design note records what that moves.
+let level_step_db   = 2.5
+let levels          = 7.5/level_step_db + 2
 let dwell_steps     = 20*308
 let window_steps    = 20*14
 

@@ -8,7 +8,7 @@ K {}
 V {}
 S {}
 E {}
-T {The compression levels, continued in 1 dB steps past the PAE maximum. Each level is held 11 ns, then measured over 14 periods.} -40 -520 0 0 0.3 0.3 {}
+T {The compression levels, continued in 1 dB steps past the PAE maximum. Each level is held 11 ns, the reference 3 ns, and then measured over 14 periods.} -40 -520 0 0 0.3 0.3 {}
 T {Supplies reach the chip through the bond-wire model, fed through 1nH so that each level sees a settled supply.
 iref is a 100 uA source fed the same way, with a 0 V source that reads its current.} -40 -420 0 0 0.3 0.3 {}
 C {devices/vsource.sym} 0 -200 0 0 {name=Vcc value=CACE\{vdd\} savecurrent=false}
@@ -90,19 +90,24 @@ let step            = 1/(20*f0)
 let max_step        = step/1.5
 let ramp_steps      = 40
 
-* Levels: those of the compression bench, a reference and 2 dB steps from 6 dB below
+* Levels: those of the compression bench, a reference and 2 dB steps from 4 dB below
 * to 4 dB above the 1 dB point, then 1 dB steps until PAE has fallen at every corner.
 let level_step_db   = 2
-let short_levels    = 10/level_step_db + 2
+let short_levels    = 8/level_step_db + 2
 let extra_levels    = 8
 let levels          = short_levels + extra_levels
 let dwell_steps     = 20*308
 let window_steps    = 20*14
+
+* The reference is held 3 ns, as in the compression bench, and every later segment
+* starts lead_steps early.
+let ref_dwell_steps = 20*84
+let lead_steps      = dwell_steps - ref_dwell_steps
 let pin_dbm         = vector(levels)
 let pin_dbm[0]      = pin_1db_dbm - 15
 let k = 1
 while k lt levels
-  let pin_dbm[$&k] = pin_1db_dbm - 6 + (k - 1)*level_step_db
+  let pin_dbm[$&k] = pin_1db_dbm - 4 + (k - 1)*level_step_db
   if k ge short_levels
     let pin_dbm[$&k] = pin_1db_dbm + 4 + (k - short_levels + 1)
   end
@@ -117,11 +122,15 @@ let k = 0
 while k lt levels
   let at = 4*k
   let av = at + 1
-  let corners[$&at] = (k*segment_steps + ramp_steps)*step
+  let start = k*segment_steps - lead_steps
+  if start lt 0
+    let start = 0
+  end
+  let corners[$&at] = (start + ramp_steps)*step
   let corners[$&av] = amplitude[$&k]
   let at = at + 2
   let av = av + 2
-  let corners[$&at] = (k + 1)*segment_steps*step
+  let corners[$&at] = ((k + 1)*segment_steps - lead_steps)*step
   let corners[$&av] = amplitude[$&k]
   let k = k + 1
 end
@@ -130,7 +139,7 @@ alter @vamp[pwl] = corners
 
 * schedule file for murpacells.rf.spectrum
 setplot new
-let window_start_s  = (vector(levels)*segment_steps + dwell_steps)*step
+let window_start_s  = (vector(levels)*segment_steps + ref_dwell_steps)*step
 let window_length_s = window_steps*step + 0*window_start_s
 let schedule_pin    = pin_dbm
 setscale schedule_pin
@@ -142,7 +151,7 @@ wrdata CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.sched window_start_s window_le
 save v(rf_out) v(vcc) v(vcc_feed) i(vcc) v(iref_feed) i(viref)
 
 * The grid step is written out because $& prints six digits, and linearize takes it from tran.
-let stop_s = levels*segment_steps*step
+let stop_s = (levels*segment_steps - lead_steps)*step
 tran 1.7857142857142857e-12 $&stop_s 0 $&max_step
 
 * Raw nodes on the uniform grid. ngspice steps off that grid, where linear interpolation
@@ -165,7 +174,7 @@ let pae_pct = vector(levels)
 let vcc_mean_v = vector(levels)
 let k = 0
 while k lt levels
-  let first = k*segment_steps + dwell_steps
+  let first = k*segment_steps + ref_dwell_steps
   let last = first + window_steps - 1
   let window_t = time[$&first,$&last]
   let window_v = out_v[$&first,$&last]
