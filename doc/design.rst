@@ -263,7 +263,9 @@ in the same set of runs, so the shorter one is kept.
 
 The efficiency bench holds a 3 ns reference and 2 dB steps from -5.5 to
 2.5 dBm, and continues in 1 dB steps to 10.5 dBm. It prints ``pae_peak_pct``
-only when the highest PAE lies between its first and last level. The devices bench holds 2 dB steps from -7.5 to 2.5 dBm and a last
+only when the highest PAE lies between its first and last level.
+
+The devices bench holds 2 dB steps from -7.5 to 2.5 dBm and a last
 level at 3.5 dBm, which ends 4.5 dB past the 1 dB point at slow. It held 1 dB
 steps over the same span until the CI time of section 6.4 ran out, and the
 peak Q1 VCE and cascode shift at fast read 1.256 V and 24.8 mV with the 2 dB
