@@ -344,34 +344,39 @@ at which IMD3 reaches -25 dBc spreads over 8.6 dB between the corners
 ------------------------
 
 The figures of ``signoff run signoff/driver.toml -D spacing=ci --out
-build/signoff/main-run`` on the schematic with the bias cell (run of
-2026-12-21 at c7e6943, stopped by hand after the sparams, compression,
-two-tone and quiescent benches, so the devices, efficiency, powerup and pulse
-figures are not from it) are listed below. Every binding row that the run
-reached is met on the schematic at every corner. The rows hold on the
-extracted netlist only once a layout exists, so signoff reports each of them
-as open. mu is from ``murpacells.study damping`` of the same day, which runs
-the same sparams deck.
+build/signoff/head-run`` on the schematic with the bias cell (run of
+2026-12-21 at 610b08c, with the compression bench in 2 dB steps) are listed
+below. Every binding row is met on the schematic at every corner and over
+mismatch. The rows hold on the extracted netlist only once a layout exists,
+so signoff reports each of them as open.
 
 ==========================  ==========  ==========  ==========  ==============
-Row (limit)                 tt          slow        fast        Mismatch, 40
+Row (limit)                 tt          slow        fast        Mismatch, tt
 ==========================  ==========  ==========  ==========  ==============
 s21 (at least 10 dB)        20.23       16.23       24.89       19.83 least
-s11 (at most -10 dB)        -30.78      -19.15      -21.93
-mu (at least 1.001)         1.0168      1.0205      1.0125
-op1db (at least 13 dBm)     19.22       15.31       19.36       18.80 least
-p2t at 1 GHz (10 dBm)       16.05       14.11       15.18
-iq (at most 60 mA)          46.58       41.33       51.60
-pae_2t (stretch, 15 %)      17.97       15.03       11.60
+s11 (at most -10 dB)        -30.79      -19.15      -21.93
+mu (at least 1.001)         1.0168      1.0206      1.0125
+op1db (at least 13 dBm)     19.22       15.31       19.40       18.80 least
+p2t at 1 GHz (10 dBm)       16.11       14.12       15.11
+iq (at most 60 mA)          46.57       41.33       51.61       40.81 to 53.22
+q1_vce_peak (1.4 V)         1.058       0.903       1.256
+vcas_shift (50 mV)          38.4        45.7        24.8
+lv_stress_v (1.65 V)        0.545       0.543       0.565
+ringdown (-20 dB)           -66.12      -63.05      -71.31      -65.92 worst
+pae_peak (stretch, 30 %)    33.86       28.59       29.85
+pae_2t (stretch, 15 %)      18.23       15.03       11.58
+vce_peak (stretch, 3.8 V)   6.34        4.58        8.56
 ==========================  ==========  ==========  ==========  ==============
 
-The op1db_mc figure is the least of the 33 samples that the run had finished,
-and one of them (seed 27) stopped on 'timestep too small' at a Q1 device near
-the top level, so signoff reports that row as not measured. The devices bench
-at fast, in a scratch rerun of the signoff deck of the same day, read a Q1
-peak of 1.26 V and a cascode shift of 25.0 mV (section 8). The figures below
-are those of the earlier run with the testbench stand-ins for the bias
-(ideal 1.9 V cascode node), kept for comparison.
+The mismatch figures are over 40 samples, and over two for ringdown.
+lv_stress_v is the largest over the four combinations of supply and
+temperature at each corner. vcas_shift at slow lies 4.3 mV inside its row.
+The efficiency bench now finishes at every corner, where it stopped near its
+top level before the spiral model of doc/passives.rst was mended. Q2 still
+exceeds the 3.8 V of the stretch row vce_peak at every corner. The side
+figures and the 100 MHz two-tone figures further below are those of the
+earlier runs with the testbench stand-ins for the bias (ideal 1.9 V cascode
+node), kept for comparison.
 
 With the earlier stand-ins the least mu
 falls at 0.1 GHz, the lower end of the sweep, at every corner. The sparams

@@ -41,7 +41,7 @@ in the table below.
      - blocks sign-off and device ratings
      - VBE multiplier shunt regulator on the cascode node, sinking at least 3 mA, with Rb2 at most 50 ohm and its current in the budget. Project rows q1_vce_peak and vcas_shift (1.2, 1.5, 1.7).
      - quiescent bench at three corners (sign of the Q2 base current, vcas_v). devices bench at fast driven 5 dB past the 1 dB point, printing vcas_shift_mv and q1_vce_peak_v.
-     - covered on the schematic. The bias cell's VBE multiplier (two npn13G2 of Nx = 10) holds vcas at 1.43 to 1.67 V over the corners and crossings and sinks the six Q2 base currents, which leave the base by 1.0 to 2.4 mA at rest; without it vcas reaches 2.69 V at fast (``murpacells.study bias`` of 2026-12-21, doc/design.rst section 8.1). Under drive at fast the Q2 bases push 6.5 mA out at the 1 dB point and 3.1 mA 5 dB past it, which the shunt sinks with vcas between 1.54 and 1.67 V over the sweep; without the shunt vcas rises to 2.84 V and the run stops (``murpacells.study drive`` of 2026-12-21). A scratch rerun of the signoff devices deck of 2026-12-21 reads 1.26 V and 25.0 mV at fast; tt and slow were met (0.91 V, 28.2 mV and 0.77 V, 43.7 mV) before R1a went to 11 um and have not been rerun. Rb2 is held at or below 50 ohm at every resistor corner by the test of the unit cell's element values. The rows are held on the extracted netlist once a layout exists.
+     - covered on the schematic. The bias cell's VBE multiplier (two npn13G2 of Nx = 10) holds vcas at 1.43 to 1.67 V over the corners and crossings and sinks the six Q2 base currents, which leave the base by 1.0 to 2.4 mA at rest; without it vcas reaches 2.69 V at fast (``murpacells.study bias`` of 2026-12-21, doc/design.rst section 8.1). Under drive at fast the Q2 bases push 6.5 mA out at the 1 dB point and 3.1 mA 5 dB past it, which the shunt sinks with vcas between 1.54 and 1.67 V over the sweep; without the shunt vcas rises to 2.84 V and the run stops (``murpacells.study drive`` of 2026-12-21). The signoff run of doc/design.rst section 7 reads q1_vce_peak at 1.058, 0.903 and 1.256 V and vcas_shift at 38.4, 45.7 and 24.8 mV at tt, slow and fast, all within the rows. Rb2 is held at or below 50 ohm at every resistor corner by the test of the unit cell's element values. The rows are held on the extracted netlist once a layout exists.
    * - 2
      - CI time budget
      - The bare core took 0.18 to 0.30 ms per time step. A 300 ns ramp at 0.9 ps is 330,000 steps, or 83 to 98 s per run before extraction. The 43 compression runs cost 60 to 70 CPU minutes, and the 1.2 us two-tone ramps push CI past 70 minutes on 2 cores.
@@ -62,14 +62,14 @@ in the table below.
      - degrades the iq margin, and a real part can exceed 60 mA
      - Replica of several devices, cascoded to the VCE of Q1 and placed beside the array, with the budget taken from .op. New locked row iq_mc over 40 samples (1.5, 1.7).
      - quiescent bench at the corners and crossings. iq_mc in signoff.
-     - covered on the schematic. The replica is four npn13G2 of Nx = 1 cascoded to Q1's VCE. iq is 41.3 to 51.6 mA over the corners and 42.7 to 49.3 mA over the crossings (``murpacells.study bias`` of 2026-12-21), and iq_mc is a signoff row over 40 samples that no finished run with the present bias cell has read yet. The replica runs 1.3 to 2.9 K cooler than Q1.
+     - covered on the schematic. The replica is four npn13G2 of Nx = 1 cascoded to Q1's VCE. iq is 41.3 to 51.6 mA over the corners and 42.7 to 49.3 mA over the crossings (``murpacells.study bias`` of 2026-12-21), and iq_mc reads 40.81 to 53.22 mA over its 40 samples at tt (``signoff run signoff/driver.toml -D spacing=ci --out build/signoff/head-run`` of 2026-12-21, doc/design.rst section 7). The replica runs 1.3 to 2.9 K cooler than Q1.
    * - 5
      - Damping fault hidden by R-C extraction
      - In a four-cell stand-in, shorting one Rd raised mu_min from 1.0105 to 1.0202, because the extraction carries no inductance for Rd to damp. Adding only 20 pH in series with each Cb dropped the intact mu_min to 0.826. An ideal supply also shorts out the bias bypass and its damping.
      - blocks the damping fault and hides instability
      - Every bench feeds vcc and iref through a bond-wire model. A line-aware netlist adds the inductance of the feeds and of the short paths in each UC, and signoff runs it as command bench sparams_line with the binding row mu_line. The fault shorts the resistor that the study shows matters and must fail spec:mu, else spec:mu_line (1.6, 5.2).
      - sparams and sparams_line with and without the damping patch, recorded
-     - partly covered. Every bench feeds vcc and iref through the bond-wire model. ``murpacells.study damping`` of 2026-12-21 shorted each damping resistor in turn on the schematic: only the segment resistors Rsa to Rsc move mu (to 0.305, 0.572 and -0.097 at tt, slow and fast), and 20 pH per Cb leaves it at 1.0168, 1.0205 and 1.0125 (doc/design.rst section 8.3). The fault damping_short shorts Rsa to Rsc and must fail spec:mu. ``murpacells.extract.line_aware`` inserts the feed and short-path inductance, but sparams_line and mu_line are not built.
+     - partly covered. Every bench feeds vcc and iref through the bond-wire model. ``murpacells.study damping`` of 2026-12-21 shorted each damping resistor in turn on the schematic: only the segment resistors Rsa to Rsc move mu (to 0.305, 0.572 and -0.097 at tt, slow and fast), and 20 pH per Cb leaves it at 1.0168, 1.0205 and 1.0125 (doc/design.rst section 8.3). The fault damping_short shorts Rsa to Rsc, and the signoff run of doc/design.rst section 7 finds spec:mu failing on it. ``murpacells.extract.line_aware`` inserts the feed and short-path inductance, but sparams_line and mu_line are not built.
    * - 6
      - Planted faults too weak
      - At a loaded Q near 1, doubling a shunt inductor costs only 1.4 dB of S21 against about 5 dB of margin. Into a voltage-limited 50 ohm load two UCs still give 15.5 dBm (tt) and 13.8 dBm (slow) after the match, so shrinking the array from 4 UCs to 2 passes the op1db row.
