@@ -691,18 +691,18 @@ listed as murpacells:miss:odd-mode-fault.
 9 Open points
 -------------
 
-- One compression sample of 40 (seed 27) and the efficiency run at fast stop
-  on 'timestep too small' at a Q1 device near their top levels.
-- The driver's signoff run is slower by the bias cell's 1.7 times per
-  transient and by the quiescent, powerup and pulse benches. On this machine
-  the clean clone's ``.ci/run`` had not finished 55 minutes after it started,
-  with the driver's 40 compression samples about a quarter done.
+- The driver's signoff run took 29 minutes on four cores of this machine
+  (the run of section 7), of which the spec check took 23.5 minutes. The 40
+  compression samples are its largest part, so CI time stays the limit on
+  further benches.
+- vcas_shift at slow lies 4.3 mV inside its 50 mV row.
+- The planted odd-mode case does not make the unit cells oscillate, so the
+  ringdown row has no fault that it catches (section 8.4).
 - pae_2t misses its stretch row at fast in the 1 GHz run (11.6 % at
   IMD3 = -25 dBc against 15 %, section 7). The 100 MHz run has not been
   repeated with the bias cell.
 - The band peaks 1.7 GHz (tt) and 2.7 GHz (slow) below 28 GHz with the slab
   model, and the resonators have not been re-centred for it.
-- The two-tone drive at fast lies 0.3 dB above the lowest level of the bench.
 - The 100 MHz two-tone run has been made on the schematic only.
 - No layout exists, so no row is held on an extracted netlist.
 - The driver loses 1.4 to 1.9 dB of OP1dB against the core's load-pull. The
