@@ -276,11 +276,11 @@ The two-tone levels run from -11 to 0 dBm, in 0.5 dB steps at 100 MHz spacing
 and in 2 dB steps (to 1 dBm) in the 1 GHz run of CI. The 2 dB steps read p2t
 0.031 dB higher at tt and 0.105 dB lower at fast than 1 dB steps, in 0.45 to
 0.6 times the run time (scratch runs of the two-tone deck of 2026-12-21, from
-a script that was not kept). The drive at which IMD3 reaches
--25 dBc lies at -5.7 dBm at tt, -2.1 dBm at slow and -10.7 dBm at fast (the run of
-section 7), so fast sits 0.3 dB above the lowest level. A further rise of the
-gain at fast would take it out of the range, where the bench reports an error
-rather than a figure.
+a script that was not kept). With the earlier
+testbench stand-ins the drive at which IMD3 reaches -25 dBc lay at -5.7 dBm
+at tt, -2.1 dBm at slow and -10.7 dBm at fast, 0.3 dB above the lowest level.
+It has not been read out again with the bias cell. A drive below the range
+makes the bench report an error rather than a figure.
 
 6.4 Time step
 ~~~~~~~~~~~~~
