@@ -688,6 +688,47 @@ taking Rs out removes. The odd modes are damped by the unit cells' loads and
 bases, so the ringdown row cannot fail on the planted case, and the case is
 listed as murpacells:miss:odd-mode-fault.
 
+8.5 Power-up stress
+~~~~~~~~~~~~~~~~~~~
+
+The powerup bench (``xschem/tb/powerup.sch``) probes both sg13_lv devices of
+the bias cell, Mn1 and Mn2, on all six terminal pairs. It takes the operating
+point with iref at 100 uA, sweeps iref down to 0, and then runs two
+transients: vcc ramped over 1 us and held 1 us before iref is ramped over
+1 us, and the reverse order, each held 1.5 us at the end. The transients use
+Gear integration with a 2 ns step, because the stress is quasi-static over
+microsecond ramps. A lone operating point at iref = 0 found no solution at
+fast, 85 C and 3.675 V, where the loop nodes of the bias cell are held only by
+leakage, so the bench sweeps iref instead. The figures at every corner and
+combination of supply and temperature are listed below (run: ``signoff sim
+signoff/driver.toml powerup --out build/signoff/pu-main`` of 2026-12-21).
+
+========  ================  ============  ==========  ==========
+Corner    Condition         lv_stress_v   vcc first   iref first
+========  ================  ============  ==========  ==========
+tt        -40 C, 3.325 V    0.5385        0.5385      0.4812
+tt        -40 C, 3.675 V    0.5448        0.5448      0.4812
+tt        85 C, 3.325 V     0.5132        0.5131      0.4803
+tt        85 C, 3.675 V     0.5270        0.5269      0.4803
+slow      -40 C, 3.325 V    0.5371        0.5371      0.5268
+slow      -40 C, 3.675 V    0.5431        0.5431      0.5268
+slow      85 C, 3.325 V     0.5271        0.5270      0.5271
+slow      85 C, 3.675 V     0.5307        0.5306      0.5271
+fast      -40 C, 3.325 V    0.5583        0.5583      0.4374
+fast      -40 C, 3.675 V    0.5653        0.5653      0.4374
+fast      85 C, 3.325 V     0.5359        0.5358      0.4358
+fast      85 C, 3.675 V     0.5508        0.5507      0.4358
+========  ================  ============  ==========  ==========
+
+Voltages are in V against the 1.65 V of the row. The largest stress is Mn2's
+drain, which the vcc-first order lifts a few mV above its operating point when
+iref comes on (9 mV at fast, -40 C). With iref first Mn1 carries the largest
+pair, at the mirror's gate voltage. At the end of both transients vcas lies
+within 39 uV of its operating point at every condition. A check at fast,
+-40 C and 3.675 V gave the same figure within 3 uV with a 1 ns step and with
+tolerances ten times tighter, and 4.2 mV more with 0.5 us ramps and 3.2 mV
+less with 2 us ramps, which is the drain rise itself.
+
 9 Open points
 -------------
 
