@@ -725,7 +725,8 @@ drain, which the vcc-first order lifts a few mV above its operating point when
 iref comes on (9 mV at fast, -40 C). With iref first Mn1 carries the largest
 pair, at the mirror's gate voltage. At the end of both transients vcas lies
 within 39 uV of its operating point at every condition. A check at fast,
--40 C and 3.675 V gave the same figure within 3 uV with a 1 ns step and with
+-40 C and 3.675 V (scratch runs of the deck of 2026-12-21, from a script that
+was not kept) gave the same figure within 3 uV with a 1 ns step and with
 tolerances ten times tighter, and 4.2 mV more with 0.5 us ramps and 3.2 mV
 less with 2 us ramps, which is the drain rise itself.
 
