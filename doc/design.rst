@@ -327,6 +327,14 @@ arithmetic on the behavioural stand-in of tests/cases/benches, since signoff
 runs every bench on the driver itself, and the driver runs there took 16
 minutes of the 19 that the unit tests took in a clean clone at c7e6943.
 
+A clean clone of commit e0652fe, with the bias cell and the benches above,
+ran ``.ci/run`` in 53 min 10 s pinned to two cores (``taskset -c 0,1``) with
+the rest of the machine idle. The build, the unit tests (2 min 27 s) and the
+primitives' signoff took 8.5 minutes, the driver's spec check 39 min 53 s and
+its faults 4 min 44 s. Both configurations ended in SIGNOFF OPEN. That run
+read OP1dB at 15.245 dBm at slow with the 2.5 dB steps and 18.823 dBm least
+over the 40 samples.
+
 A clean clone of commit c14cf1b, before the bias cell and with the slab
 model, ran ``.ci/run`` in 56 min 11 s pinned to two cores (``taskset -c
 0,1``) with the rest of the machine idle. The unit tests took 9 min 16 s, the
@@ -733,10 +741,10 @@ less with 2 us ramps, which is the drain rise itself.
 9 Open points
 -------------
 
-- The driver's signoff run took 29 minutes on four cores of this machine
-  (the run of section 7), of which the spec check took 23.5 minutes. The 40
-  compression samples are its largest part, so CI time stays the limit on
-  further benches.
+- The clean clone's ``.ci/run`` took 53 min 10 s on two cores of this machine
+  (section 6.4), 45 minutes of it in the driver's signoff. The 40 compression
+  samples are its largest part, so CI time stays the limit on further benches
+  and on the driver's layout checks.
 - vcas_shift at slow lies 4.3 mV inside its 50 mV row.
 - The planted odd-mode case does not make the unit cells oscillate, so the
   ringdown row has no fault that it catches (section 8.4).
