@@ -432,20 +432,20 @@ def one_db_steps(body):
 
 def timing(driver, folder, jobs):
     runs = {
-        ("compression", "2dB", "1.19ps", "tt"):   None,
-        ("compression", "2dB", "1.79ps", "tt"):   coarser_step,
-        ("compression", "2dB", "0.89ps", "tt"):   half_step,
-        ("compression", "2dB", "0.45ps", "tt"):   finer_step,
-        ("compression", "1dB", "1.19ps", "tt"):   one_db_steps,
-        ("compression", "2dB", "1.19ps", "slow"): None,
-        ("compression", "2dB", "0.89ps", "slow"): half_step,
-        ("compression", "2dB", "1.19ps", "fast"): None,
-        ("compression", "2dB", "1.79ps", "fast"): coarser_step,
-        ("compression", "2dB", "0.89ps", "fast"): half_step,
-        ("efficiency", "2dB", "1.19ps", "tt"):    None,
-        ("efficiency", "2dB", "0.89ps", "tt"):    half_step,
-        ("twotone_ci", "1dB", "1.19ps", "tt"):    None,
-        ("twotone_ci", "1dB", "0.89ps", "tt"):    half_step,
+        ("compression", "2.5dB", "1.19ps", "tt"):    None,
+        ("compression", "2.5dB", "1.79ps", "tt"):    coarser_step,
+        ("compression", "2.5dB", "0.89ps", "tt"):    half_step,
+        ("compression", "2.5dB", "0.45ps", "tt"):    finer_step,
+        ("compression", "1dB", "1.19ps", "tt"):      one_db_steps,
+        ("compression", "2.5dB", "1.19ps", "slow"):  None,
+        ("compression", "2.5dB", "0.89ps", "slow"):  half_step,
+        ("compression", "2.5dB", "1.19ps", "fast"):  None,
+        ("compression", "2.5dB", "1.79ps", "fast"):  coarser_step,
+        ("compression", "2.5dB", "0.89ps", "fast"):  half_step,
+        ("efficiency", "2dB", "1.19ps", "tt"):       None,
+        ("efficiency", "2dB", "0.89ps", "tt"):       half_step,
+        ("twotone_ci", "2dB", "1.19ps", "tt"):       None,
+        ("twotone_ci", "2dB", "0.89ps", "tt"):       half_step,
     }
     tasks = {key: (lambda key=key, edit=edit: figures_of(key[0], key[3], driver, folder / "_".join(key), edit))
              for key, edit in runs.items()}
@@ -642,21 +642,17 @@ def drive(driver, folder, jobs):
     tasks = {key: (lambda key=key, netlist=netlist, regulated=regulated:
                    drive_case(key[0], netlist, folder / "_".join(key), regulated))
              for key, (netlist, regulated) in cases.items()}
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {key: pool.submit(task) for key, task in tasks.items()}
-        lines = ["corner regulator point pin_dbm drop_db ib2_ma ireg_ma vcas_v"]
-        for key, future in futures.items():
-            label = " ".join(key)
-            try:
-                table = future.result()
-            except (spice.SpiceError, StudyError) as error:
-                lines.append(f"{label} error: {str(error).splitlines()[0]}")
-                continue
-            lines += [drive_row(f"{label} level", values) for values in table]
-            for name, values in drive_points(table):
-                lines.append(f"{label} {name} error: {values}" if isinstance(values, str)
-                             else drive_row(f"{label} {name}", values))
-        return lines
+    lines = ["corner regulator point pin_dbm drop_db ib2_ma ireg_ma vcas_v"]
+    for key, table in parallel(jobs, tasks).items():
+        label = " ".join(key)
+        if isinstance(table, dict):
+            lines.append(f"{label} error: {table['error']}")
+            continue
+        lines += [drive_row(f"{label} level", values) for values in table]
+        for name, values in drive_points(table):
+            lines.append(f"{label} {name} error: {values}" if isinstance(values, str)
+                         else drive_row(f"{label} {name}", values))
+    return lines
 
 
 # Damping resistors, each replaced in turn by a metal short: instance name and
