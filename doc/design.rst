@@ -319,13 +319,14 @@ stepped-drive benches use 1.19 ps. Before the bias cell the benches stepped at
 0.009 dB (``murpacells.study timing`` of 2026-12-21 with the slab model).
 
 The bias cell roughly doubled the cost of a time point. A profile of one
-compression run at tt (``perf``, 20 s of samples) put 60 % of the time in
+compression run at tt (``perf``, 20 s of samples of a scratch run of 2026-12-21) put 60 % of the time in
 ngspice itself, mostly the VBIC devices, 11 % in the power function of the C
 library, 8 % in the rppd resistor model and 7 % in the PSP model of the four
 MOS devices of the bias cell. The unit tests therefore check the benches'
 arithmetic on the behavioural stand-in of tests/cases/benches, since signoff
 runs every bench on the driver itself, and the driver runs there took 16
-minutes of the 19 that the unit tests took in a clean clone at c7e6943.
+minutes (``pytest --durations`` on this tree, 2026-12-21) of the 19 that the
+unit tests took in a clean clone at c7e6943.
 
 A clean clone of commit e0652fe, with the bias cell and the benches above,
 ran ``.ci/run`` in 53 min 10 s pinned to two cores (``taskset -c 0,1``) with
@@ -661,15 +662,19 @@ are all one-turn, and Newton could not settle the currents of their 1e-21 H
 ladder inductors. The circuit failed without any pulse, so neither the pulses
 nor the bias loop were at fault. With the path at 1 mOhm the bench runs with
 ngspice's default tolerances, and the compression deck at tt moved by
-0.003 dB.
+0.003 dB (scratch runs of 2026-12-21 with and without the change). The
+failure without pulses was found in scratch runs of the pulse deck of the same
+day.
 
 The bench steps at most 0.5 ps with the trapezoidal rule. tests/test_pulse.py
 runs the bench on a lone parallel RLC tank with a 1 ns decay at 28 and
 60 GHz, and each reads within 1 dB of the tank's exact response to the
-bench's pulse. At 1 ps the 60 GHz tank read 1.35 dB short of its decay, an
+bench's pulse. At 1 ps the 60 GHz tank read 1.35 dB short of its decay (a
+run of that test case with the 1 ps step, 2026-12-21), an
 error that hides decay rather than growth. Any damping of the rule (xmu under
 0.5) shows as a tank that decays far faster than by hand, which a further
-case of the test holds. One run takes 1 to 3 minutes on one thread.
+case of the test holds. One run of the bench took 1 to 3 minutes on one
+thread in the runs of this section.
 
 The planted odd-mode case (tests/faults/q2_damping_removed.patch) replaces
 Rb2 and Rd of every unit cell by metal, so that each Q2 base sits on Cb
@@ -730,9 +735,11 @@ fast      85 C, 3.675 V     0.5508        0.5507      0.4358
 
 Voltages are in V against the 1.65 V of the row. The largest stress is Mn2's
 drain, which the vcc-first order lifts a few mV above its operating point when
-iref comes on (9 mV at fast, -40 C). With iref first Mn1 carries the largest
+iref comes on (9 mV at fast, -40 C, in scratch runs of the deck of 2026-12-21
+with a lone operating point at iref = 0 in place of the sweep). With iref first Mn1 carries the largest
 pair, at the mirror's gate voltage. At the end of both transients vcas lies
-within 39 uV of its operating point at every condition. A check at fast,
+within 39 uV of its operating point at every condition in the same scratch
+runs. A check at fast,
 -40 C and 3.675 V (scratch runs of the deck of 2026-12-21, from a script that
 was not kept) gave the same figure within 3 uV with a 1 ns step and with
 tolerances ten times tighter, and 4.2 mV more with 0.5 us ramps and 3.2 mV
