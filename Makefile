@@ -23,7 +23,7 @@ HBT      := $(SIZES:%=hbt_cell_%)
 HBT_NX   := $(patsubst %,hbt_cell_nx%,1 2 3 5 6 8 9)
 
 # bypass primitives, with the one array size between m and l
-ARRAYS   := $(foreach primitive,cmim_array rppd_array,$(SIZES:%=$(primitive)_%) $(primitive)_n3)
+ARRAYS   := $(foreach primitive,cmim_array rppd_array,$(SIZES:%=$(primitive)_%)) cmim_array_w25_l25_m9 rppd_array_w20_l0p5_n3
 BYPASS   := $(ARRAYS) $(SIZES:%=damped_bypass_%)
 
 # arrays of hbt_cell_l, the named sizes and every other count from 2 to 8
@@ -34,7 +34,16 @@ WIRES    := $(SIZES:%=guard_ring_%) $(SIZES:%=ground_shield_%) $(SIZES:%=topmeta
 
 INDUCTOR := $(SIZES:%=inductor_%)
 
-CELLS    := $(HBT) $(HBT_NX) $(BYPASS) $(CELL_ARRAY) $(WIRES) $(INDUCTOR)
+# sizes off the named grid, each drawn from its values, such as inductor_w5_d60p1
+OFF_GRID := $(shell $(PYTHON) -m murpacells.layout.catalogue)
+ifeq ($(strip $(OFF_GRID)),)
+$(error murpacells.layout.catalogue gave no off-grid cells)
+endif
+WIRES    += $(filter guard_ring_% ground_shield_% topmetal_line_%,$(OFF_GRID))
+INDUCTOR += $(filter inductor_%,$(OFF_GRID))
+
+CELLS    := $(HBT) $(HBT_NX) $(BYPASS) $(CELL_ARRAY) $(WIRES) $(INDUCTOR) \
+            $(filter cmim_array_% rppd_array_% damped_bypass_%,$(OFF_GRID))
 
 .PHONY: all layouts netlists driver models kpex extracted benches characterise test unit check-layout check-nets signoff twotone-full study clean
 
@@ -159,7 +168,7 @@ characterise: netlists $(CACE) $(CACE_DUT)
 
 test: all unit check-layout check-nets signoff
 
-unit: $(KPEX) build/gds/inductor_s.gds build/netlists/inductor_s.spice
+unit: $(KPEX) layouts netlists build/netlists/driver.spice
 	$(PYTHON) -m pytest -q tests
 
 check-layout: layouts
