@@ -39,22 +39,23 @@ damped_bypass    gnd    Metal5      bottom plates, joined to the ring
 -------
 
 The sizes are set in ``murpacells/layout/bypass_params.py``, from which both
-the layout and the schematic are written. The array generators accept s, m
-and l and every count from n1 to n4, and refuse a count of 0, a count past 4
-and any other name with a message. The sizes are listed below.
+the layout and the schematic are written. The named sizes are listed below.
+The generators also take any unit size and count in the ranges of
+doc/primitives.rst, section 5, written into the cell's name (such as
+cmim_array_w25_l25_m9 for 3 x 3 units).
 
 ===================  =========================  =========================
 Cell                 cmim_array                 rppd_array
 ===================  =========================  =========================
 _s                   1 x 1 units                1 segment
 _m                   2 x 2 units                2 segments
-_n3                  3 x 3 units                3 segments
 _l                   4 x 4 units                4 segments
 ===================  =========================  =========================
 
 A unit is a 25 x 25 um cap_cmim, and a segment is an rppd of w = 20 um and
-l = 0.5 um. The _n3 cells are held in ``signoff/primitives.toml`` for drc, lvs
-and pex only, and no bench measures them.
+l = 0.5 um. cmim_array_w25_l25_m9 and rppd_array_w20_l0p5_n3, the sizes
+between m and l, are held in ``signoff/primitives.toml`` for drc, lvs and pex
+only, and no bench measures them.
 
 damped_bypass comes in the three sizes that the driver needs, listed below.
 The node of each is named in the plan, and the element values follow from the
@@ -99,12 +100,15 @@ through a 4 um stack from Metal1 to Metal5 below the column. The areas from
 2026-12-20) are listed below.
 
 =================  ========  ========  ========  ========
-Primitive          _s        _m        _n3       _l
+Primitive          _s        _m        3 units   _l
 =================  ========  ========  ========  ========
 cmim_array         686       2725      6115      10858
 rppd_array         164       205       247       288
 damped_bypass      1456      4257                13917
 =================  ========  ========  ========  ========
+
+The column of 3 units holds cmim_array_w25_l25_m9 (3 x 3) and
+rppd_array_w20_l0p5_n3.
 
 4 Figures
 ---------

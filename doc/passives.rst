@@ -71,7 +71,8 @@ substrate, in series with a substrate resistance.
 
 A geometry below the PCell's minimum d (the kit's inductor_minD), w below
 2 um, s below 2.1 um or nr_r that is not a whole number of at least 1 is
-refused with a message, as is a missing or garbled ITF.
+refused with a message, as is a missing or garbled ITF. The layout
+generator's narrower ranges are given in section 4.
 
 2 Internal impedance
 --------------------
@@ -240,6 +241,72 @@ signoff refuses the extractions of inductor_m and inductor_l (see
 doc/extraction.rst), so their rows stand in signoff/pending as 'tool:' rows
 with the schematic figures. signoff can't extract a line cell, whose two ports
 are one net, so no row holds the lines yet.
+
+Both generators also draw every other size in the ranges below, from the
+same code as the named sizes. The size is written into the cell's name as
+each key and its value, with p for the decimal point, and a key at its default
+is left out, so inductor_w5_d60p1 is w = 5 um, s = 2.1 um, d = 60.1 um and one
+turn. Every length is on a 10 nm grid, as the PCell fixes w and d. A value off
+the grid or out of its range, an unknown key and a size spelled another way
+(w5p0, or the keys out of order) are refused with a message that names the
+range. The ranges are set in ``murpacells/layout/passive_params.py`` and
+listed below.
+
+=============  ===  ============  ========  =============================================
+Primitive      Key  Range         Default   Reason for the ends
+=============  ===  ============  ========  =============================================
+inductor       w    2 to 29.99              PCell minimum; at 30 um the spiral's corners
+                                            fail Slt.c.TM2
+inductor       s    2.1 to 6      2.1       PCell minimum; the current-sheet formula
+                                            assumes closely wound turns
+inductor       d    see below               kit's inductor_minD; a sixth of the 28 GHz
+                                            wavelength in the oxide at 200 um
+inductor       nr   1 to 5        1         the most turns whose path lengths the model's
+                                            test holds against the PCell
+topmetal_line  l    10 to 500               room for both port labels; a tenth of the
+                                            wavelength for the lumped line model
+topmetal_line  w    2 to 26       10        start of the model's fit; the solid strip
+                                            between the slits of a wide shield
+topmetal_line  tm   1 or 2        2         TopMetal1 or TopMetal2
+=============  ===  ============  ========  =============================================
+
+d runs from the kit's inductor_minD(w, s, nr), which the PCell would
+otherwise raise to without a message, to the least of 200 um and
+340 + 2 s - 2 nr (w + s + 0.01) um. The second bound comes from the nofill
+marker that the PCell draws round the spiral. It spans d + 2 nr (w + s +
+0.01) - 2 s + 60 um, and the deck's rule GFil.i refuses one wider than
+400 um. A line must be at least as long as it is wide. Its shield is w + 18 um
+wide (28 um under the named lines), and a shield wider and longer than 30 um
+is slit as a ground_shield is, with the line over the solid centre strip.
+
+The off-grid cells that ``signoff/primitives.toml`` holds are listed below.
+Each is drawn at the smallest or largest accepted values, at a size of the
+driver's schematic, or at a case that the others miss.
+
+==================================  ===============================================
+Cell                                Why it is held
+==================================  ===============================================
+inductor_w2_d14p76                  smallest spiral
+inductor_w29p99_s6_d200             widest trace and space
+inductor_w12p31_d200_nr5            most turns, with the nofill marker at 400 um
+inductor_w5_d60p1                   input resonators Lin1 to Lin3
+inductor_w10_d124p3                 output resonators Lout1 to Lout3
+inductor_w5_d69p3                   input match Li
+inductor_w10_d86p5                  output match Lo
+inductor_w10_d69p3                  output resonator of the inductor_size fault
+topmetal_line_l10_w2_tm1            shortest and narrowest line, on TopMetal1
+topmetal_line_l500_w26              longest and widest line, slit shield
+topmetal_line_l100_w12p01           narrowest line whose shield is slit
+==================================  ===============================================
+
+Every cell above passed drc in ``signoff run signoff/primitives.toml --out
+build/signoff/prim19`` of 2026-12-21, on the tree of commit ef16588. The
+inductor cells passed lvs in the same run, and the lines passed ``make
+check-nets`` and ``make check-layout``, since signoff's lvs refuses a cell
+with no device. The extractions of the three spirals of w = 5 um and less
+passed pex. Those of the wider spirals hold under half of Magic's wiring
+capacitance, as inductor_m does (doc/extraction.rst), and stand in
+signoff/pending as 'tool:' rows. The off-grid cells have no bench and no row.
 
 5 Hand checks
 -------------

@@ -135,8 +135,8 @@ collector on one net in the extraction, so no node shows it.
 2 guard_ring
 ------------
 
-guard_ring is a closed ring of substrate contact around an empty square
-opening: p+ Activ with pSD, rows of Cont and Metal1 over it, each closed. Its
+guard_ring is a closed ring of substrate contact around an empty
+rectangular opening (square in the named sizes): p+ Activ with pSD, rows of Cont and Metal1 over it, each closed. Its
 one port, gnd, is labelled on Metal1 along the whole south side. The ring
 widens in proportion to its opening (a width of the opening divided by 12.5),
 so every size has 13.5 squares of Metal1 a side and the same resistance from
@@ -233,6 +233,123 @@ message.
 signoff's lvs refuses a cell whose schematic holds no device, which is what
 guard_ring and ground_shield are, and the kit's KLayout LVS writes an empty
 netlist for such a cell. Both stand in ``signoff/pending`` as 'tool:' rows.
-``make check-nets`` stands in for them. For each of the six cells it checks
+``make check-nets`` stands in for them. For each ring, shield and line cell it checks
 that every port is labelled, that the ports lie on distinct nets of the
 layout, and that every net carries exactly one port label.
+
+5 Sizes off the named grid
+--------------------------
+
+The layout of the driver is drawn from its schematic, so every generator that
+it uses takes any size in the ranges below, not only s, m and l. A size is
+written into the cell's name as each key and its value, with p for the
+decimal point, and a key at its default is left out (cmim_array_w10p9_l10p9
+is one cap_cmim of 10.9 x 10.9 um). A value off its grid or out of its range,
+an unknown key and a size spelled another way (keys out of order, w5p0) are
+refused with a message that names the range, and so is any kit but
+ihp-sg13g2. The named sizes are drawn by the same code from their values.
+The inductor and topmetal_line ranges are given in doc/passives.rst,
+section 4, and those of the other generators are listed below (um unless
+stated).
+
+=============  ===  ==============  =======  =======  ==============================================
+Primitive      Key  Range           Grid     Default  Reason for the ends
+=============  ===  ==============  =======  =======  ==============================================
+guard_ring     x,y  0.71 to 200     0.005             opening; pSD.b for the pSD hole, whose area
+                                                      must also reach 0.25 um2 (pSD.l); 200 holds
+                                                      the largest inductor cell
+guard_ring     w    0.3 to 10       0.005             ring width; one Cont with its Activ
+                                                      enclosure (Cnt.a, Cnt.c); M1.f spacing of
+                                                      wide metal past 10
+ground_shield  x    2 to 120        0.01              across the line; TM2.a; past 120 the
+                                                      plate's drc time grows without need
+ground_shield  y    2 to 250        0.005             along the line; longer than the longest
+                                                      named line
+ground_shield  t    2 to 25         0.01     10       width of the line served; TM2.a; the 26 um
+                                                      solid strip less the via clearance
+cmim_array     w,l  1.14 to 70      0.005             unit cap_cmim; MIM.a and the 1.3 um2 of
+                                                      MIM.f; 70 um is 7.4 pF, under the PCell's
+                                                      8 pF
+cmim_array     m    1 to 16         1        1        units in parallel
+rppd_array     w    0.5 to 50       0.005             unit rppd; PCell minimum (Rppd.a)
+rppd_array     l    0.5 to 100      0.005             unit rppd; PCell minimum
+rppd_array     m    1 to 16         1        1        units in parallel
+rppd_array     n    1 to 8          1        1        segments in series
+damped_bypass  c    0.5 to 15.06    0.01 pF           capacitance; up to the 16 units of 25 um of
+                                                      damped_bypass_l
+damped_bypass  r    1 to 500        0.1 ohm           damping resistance
+=============  ===  ==============  =======  =======  ==============================================
+
+The upper ends that no rule of the kit sets (the ring, shield and array
+sizes, the counts) are the project's. They hold what the driver places with
+room, and they keep the largest cell's drc within the CI time. A cmim_array of
+m units is ceil(sqrt(m)) units wide and filled from the bottom row, so m = 16
+stays 4 x 4 and m = 7 is 3 + 3 + 1. Below a 2.4 um side the PCell's TopMetal1
+plate is narrower than TM1.a allows, so the generator widens it to 1.64 um. An
+rppd_array is m columns side by side, each a chain of n segments, with the end
+pads across all columns. A damped_bypass takes the fewest square cap_cmim
+units of at most 25 um that reach c and solves their side from the kit's
+area and edge capacitance (1.5 fF/um2, 0.04 fF/um). Its resistor is 20 um
+wide, with the fewest units in parallel that keep each at least 0.5 um long,
+and its length is solved from the sheet and head resistance (260 ohm, 35 ohm
+um at each head). ``tests/test_bypass_params.py`` holds both within 2 % of
+the name over every grid value, and the worst is about 0.1 %.
+
+The off-grid cells that ``signoff/primitives.toml`` holds beside the named
+ones are listed by ``python3 -m murpacells.layout.catalogue``, which the
+Makefile reads. Each is at the smallest or the largest accepted values, at a
+size of the driver's schematic, or at a case that the others miss. The
+inductor and line cells are listed in doc/passives.rst, and the others below.
+
+==================================  ===================================================
+Cell                                Why it is held
+==================================  ===================================================
+guard_ring_x0p71_y1p21_w0p3         smallest ring
+guard_ring_x200_y200_w10            largest ring
+ground_shield_x2_y2_t2              smallest shield
+ground_shield_x120_y250_t25         largest shield, slit
+ground_shield_x35p6_y100_t25        slit columns against the widest line
+ground_shield_x120_y30              wide plate too short to need slits
+cmim_array_w1p14_l1p145             smallest unit
+cmim_array_w70_l70_m16              largest bank
+cmim_array_w10p9_l10p9              Ci of the input match
+cmim_array_w8p8_l8p8                Co of the output match
+cmim_array_w20_l20                  Cx of the bias cell
+cmim_array_w25_l25_m16              Cbb and Cbv, the bond-wire bypasses
+cmim_array_w30_l12p5_m7             oblong units with a short top row
+cmim_array_w25_l25_m9               3 x 3 units, between the named m and l
+rppd_array_w0p5_l0p5                smallest unit
+rppd_array_w50_l100_m16_n8          largest array
+rppd_array_w11p1_l0p5               Rsa to Rsc, the segment feeds
+rppd_array_w20_l0p5_m10             Rbb and Rbv, the bypass damping
+rppd_array_w10_l0p5                 Rx of the bias cell
+rppd_array_w1_l20                   Rr1 to Rr4 of the bias cell
+rppd_array_w1_l34                   Rf1 of the bias cell
+rppd_array_w1_l11                   Rf2 and R1a of the bias cell
+rppd_array_w1_l12                   Rfeed of the bias cell
+rppd_array_w1_l10p1                 R1b of the bias cell
+rppd_array_w20_l0p5_n3              3 segments, between the named m and l
+damped_bypass_c0p5_r1               least capacitance, least resistance
+damped_bypass_c15p06_r500           largest capacitance, largest resistance
+damped_bypass_c0p5_r500             resistor taller than its plates
+==================================  ===================================================
+
+Every cell above passed drc in ``signoff run signoff/primitives.toml --out
+build/signoff/prim19`` of 2026-12-21, on the tree of commit ef16588. The
+arrays and bypasses passed lvs and pex in the same run. The rings and shields
+have no device, so signoff's lvs refuses them (the 'tool:' rows of section 4),
+and they passed ``make check-nets`` and ``make check-layout`` instead.
+``tests/test_catalogue.py`` holds that every inductor2, cap_cmim and rppd of
+the driver and bias subcircuits of ``build/netlists/driver.spice`` is an
+off-grid cell or a named size, and each generator's tests hold that the drawn
+GDS of every off-grid cell agrees with its name. Random sizes within the
+ranges were also drawn while the ranges were set (11 inductor and line sizes,
+12 ring and shield sizes and two boundary cases, 29 array and bypass sizes,
+scratch scripts with fixed seeds that were not kept), and every one passed
+drc. The off-grid cells have no bench and no row.
+
+The 37 off-grid cells raised the primitives' drc from 116 to 209 s, and pex
+and lvs from about 140 to 270 s, in runs on two cores (the .ci/run of a clean
+clone at 8ffd33c, and build/signoff/prim19 with ``taskset -c 2,3`` while the
+unit tests ran on four other cores). The CI time of a clean clone is recorded
+in doc/design.rst.

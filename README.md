@@ -51,7 +51,7 @@ The cells built so far are listed below. Each has a datasheet in `doc/`.
 | topmetal_line_m   | TopMetal2 line, 100 x 10 um      | a, b, gnd          | none yet                        |
 | topmetal_line_l   | TopMetal2 line, 200 x 10 um      | a, b, gnd          | none yet                        |
 
-The generators also draw every other size they accept. hbt_cell takes every emitter count as hbt_cell_nx1 to hbt_cell_nx10, cmim_array and rppd_array take n1 to n4 units per side or segments, and cell_array takes n2 to n8 cells. The sizes that no named size covers (hbt_cell Nx = 1, 2, 3, 5, 6, 8 and 9, cmim_array_n3, rppd_array_n3 and cell_array_n3, _n5, _n6 and _n7) are cells of signoff/primitives.toml and are held for drc, lvs and pex, with no spec row.
+The generators also draw every other size they accept. hbt_cell takes every emitter count as hbt_cell_nx1 to hbt_cell_nx10, and cell_array takes n2 to n8 cells. The inductor, line, ring, shield, array and bypass generators take any size within the kit's range, written into the cell's name as keys and values (inductor_w5_d60p1 is an inductor2 with w = 5 um and d = 60.1 um), with the ranges in doc/primitives.rst section 5 and doc/passives.rst section 4. The sizes that no named size covers (hbt_cell Nx = 1, 2, 3, 5, 6, 8 and 9, cell_array_n3, _n5, _n6 and _n7, and the off-grid cells that `python3 -m murpacells.layout.catalogue` lists, among them every size of the driver's schematic) are cells of signoff/primitives.toml and are held for drc, lvs (or `make check-nets`) and pex, with no spec row.
 
 signoff's lvs refuses guard_ring, ground_shield and topmetal_line, whose schematics hold no device, and signoff can't extract a line whose two ports are one net. It holds the project's extraction of inductor_m and inductor_l to half of Magic's wiring capacitance, which counts the spiral that the inductor2 model already carries. Each of these stands in signoff/pending as a 'tool:' row, so `signoff run signoff/primitives.toml` ends in SIGNOFF OPEN. `make check-nets` stands in for the lvs of the cells with no device.
 
