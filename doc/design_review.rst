@@ -147,7 +147,7 @@ listed in the table below.
      - Faults that change the schematic break a layout of fixed segments
      - The floorplan takes the segment count and each spiral's outline from the schematic, and the four-UC driver and the driver at the inductor_size factor are held by drc and lvs (6.1).
      - signoff's faults check with array_shrunk and inductor_size, and drc and lvs of the two off-grid drivers
-     - not built yet. The driver has no layout.
+     - partly covered. ``make off-drivers`` draws driver_shrunk (four cells, all three Lin and Lout kept) and driver_resized (pitch 154.32 um) with the driver's generator, and both pass drc and lvs in signoff/driver.toml (doc/layout.rst section 6). Both faults now build a clean layout, but signoff can't judge them while the rows they target have no extracted netlist, so they stand in signoff/pending.
    * - 18
      - The CI budget does not close on the plan's own figures
      - A short compression sweep for the corners and the 40 op1db_mc samples, a separate efficiency bench at the corners only, the slowdown measured on the first extraction, and KLU and coupling-capacitance reduction as measured levers (3.2, 3.3, 10).
@@ -157,7 +157,7 @@ listed in the table below.
      - emitter_open may be unable to fail lvs
      - The label-loss risk is settled on the driver's first lvs, with a 'tool:' row and the kit's run_lvs.py as the stand-in if it stands (6.3, 7.3).
      - the driver's lvs, and the second emitter_open entry while the 'tool:' row stands
-     - not built yet. The driver has no layout.
+     - covered. The driver's lvs matched 95 devices and its 5 ports, rf_in, rf_out and vcc among them, so the label-loss risk did not stand and no 'tool:' row or second entry is needed. emitter_open is caught by lvs (doc/layout.rst section 6).
    * - 20
      - The peak-PAE error voids binding figures
      - Peak PAE sits in its own bench at the corners, and its error withholds only pae_peak_pct (3.2).

@@ -267,6 +267,53 @@ def spiral_inductance(w, s, d, nr_r):
 
 
 # --------------------------------------------------------------------------
+# Mutual inductance of two spirals side by side
+# --------------------------------------------------------------------------
+
+def octagon_turns(w, s, d, nr_r, centre=(0.0, 0.0), pieces=64):
+    """Short straight pieces (start, end) along each turn's centre line, as regular octagons."""
+    starts, ends = [], []
+    for turn in range(int(nr_r)):
+        flats = d + w + 2 * turn * (w + s)
+        radius = flats / 2 / math.cos(math.pi / 8)
+        corners = [(centre[0] + radius * math.cos(math.pi / 8 + k * math.pi / 4),
+                    centre[1] + radius * math.sin(math.pi / 8 + k * math.pi / 4)) for k in range(9)]
+        for (x0, y0), (x1, y1) in zip(corners, corners[1:]):
+            for k in range(pieces):
+                starts.append((x0 + (x1 - x0) * k / pieces, y0 + (y1 - y0) * k / pieces))
+                ends.append((x0 + (x1 - x0) * (k + 1) / pieces, y0 + (y1 - y0) * (k + 1) / pieces))
+    return np.array(starts), np.array(ends)
+
+
+def neumann(first, second):
+    """
+    Mutual inductance of two closed paths of short straight pieces, by the
+    Neumann double sum mu0 / 4 pi sum dl1 . dl2 / r at the pieces' midpoints.
+    The paths must not touch: the sum has no self term.
+    """
+    (a0, a1), (b0, b1) = first, second
+    da, db = a1 - a0, b1 - b0
+    ma, mb = (a0 + a1) / 2, (b0 + b1) / 2
+    distance = np.hypot(ma[:, None, 0] - mb[None, :, 0], ma[:, None, 1] - mb[None, :, 1])
+    if distance.min() <= 0:
+        raise PassiveError("the two paths touch, and the Neumann sum has no self term")
+    dot = da[:, None, 0] * db[None, :, 0] + da[:, None, 1] * db[None, :, 1]
+    return MU_0 / (4 * math.pi) * float((dot / distance).sum())
+
+
+def spiral_mutual(first, second, gap):
+    """
+    Mutual inductance (H) of two inductor2 spirals, each (w, s, d, nr_r) in m,
+    side by side with gap between their outer turns across flats. Each turn
+    is a closed octagon on its centre line and every turn carries the same
+    current, which neglects the feeds and the gap of the open turn.
+    """
+    outer = [spiral_geometry(*geometry).outer for geometry in (first, second)]
+    offset = (outer[0] + outer[1]) / 2 + gap
+    return neumann(octagon_turns(*first), octagon_turns(*second, centre=(offset, 0.0)))
+
+
+# --------------------------------------------------------------------------
 # Straight bar
 # --------------------------------------------------------------------------
 

@@ -11,7 +11,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from murpacells import kit, passives, spice
+from murpacells import filament, kit, passives, spice
 
 DEFAULT = (2e-6, 2.1e-6, 15.48e-6, 1)
 DRIVER_SPIRALS = [(5e-6, 2.1e-6, 69.3e-6, 1), (10e-6, 2.1e-6, 124.3e-6, 1)]
@@ -562,3 +562,42 @@ def test_command_writes_library_table_and_plot(tmp_path, capsys):
     assert figure.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     rows = [line.split() for line in capsys.readouterr().out.splitlines()[1:]]
     assert len(rows) > 10 and all(len(row) == 9 for row in rows)
+
+
+# --------------------------------------------------------------------------
+# Mutual inductance of two spirals
+# --------------------------------------------------------------------------
+
+LOUT = (10e-6, 2.1e-6, 124.3e-6, 1)
+LIN  = (5e-6, 2.1e-6, 60.1e-6, 1)
+
+
+def straight(x, length, pieces=400):
+    starts = np.array([[x, length * k / pieces] for k in range(pieces)])
+    return starts, starts + np.array([0.0, length / pieces])
+
+
+def test_neumann_sum_against_grover_for_parallel_filaments():
+    computed = passives.neumann(straight(0.0, 100e-6), straight(20e-6, 100e-6))
+    assert computed == pytest.approx(filament.parallel_mutual(100e-6, 20e-6), rel=1e-3)
+
+
+def test_neumann_sum_refuses_touching_paths():
+    with pytest.raises(passives.PassiveError, match="touch"):
+        passives.neumann(straight(0.0, 100e-6), straight(0.0, 100e-6))
+
+
+def test_spiral_mutual_far_apart_is_two_coplanar_dipoles():
+    # regular octagon of the centre line, area 2 sqrt(2) R^2 with R its corner radius
+    gap = 3e-3
+    radius = (LOUT[2] + LOUT[0]) / 2 / math.cos(math.pi / 8)
+    area = 2 * math.sqrt(2) * radius ** 2
+    distance = gap + passives.spiral_geometry(*LOUT).outer
+    dipoles = -passives.MU_0 * area * area / (4 * math.pi * distance ** 3)
+    assert passives.spiral_mutual(LOUT, LOUT, gap) == pytest.approx(dipoles, rel=0.01)
+
+
+def test_spiral_mutual_is_the_same_in_both_orders_and_falls_with_the_gap():
+    assert passives.spiral_mutual(LOUT, LIN, 60e-6) == pytest.approx(passives.spiral_mutual(LIN, LOUT, 60e-6), rel=1e-9)
+    near, far = (abs(passives.spiral_mutual(LOUT, LOUT, gap)) for gap in (30e-6, 60e-6))
+    assert far < near

@@ -126,7 +126,11 @@ def draw_rppd_array(canvas, values):
 # --------------------------------------------------------------------------
 
 def draw_damped_bypass(canvas, size):
-    capacitor_values, resistor_values = params.bypass_arrays(size)
+    return draw_damped_pair(canvas, *params.bypass_arrays(size))
+
+
+def draw_damped_pair(canvas, capacitor_values, resistor_values):
+    """An rppd_array from node to a cmim_array's top plate, the plates' bottom on gnd."""
     name = canvas.top.name
     capacitor = canvas.child(params.child_name("cmim_array", capacitor_values, name))
     resistor = canvas.child(params.child_name("rppd_array", resistor_values, name))
@@ -196,4 +200,5 @@ def generate(primitive, size, root=ROOT):
     canvas.save(root, params.schematic(primitive, size))
 
 
-generate(globals().get("primitive", "cmim_array"), globals().get("size", "m"))
+if __name__ == "__main__":
+    generate(globals().get("primitive", "cmim_array"), globals().get("size", "m"))

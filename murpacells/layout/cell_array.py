@@ -217,4 +217,5 @@ def generate(size, root=ROOT):
     canvas.save(root, params.schematic(size, unit_netlist.read_text()))
 
 
-generate(globals().get("size", "s"))
+if __name__ == "__main__":
+    generate(globals().get("size", "s"))

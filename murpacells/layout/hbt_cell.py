@@ -195,4 +195,5 @@ def generate(size, root=ROOT):
     canvas.save(root, hbt_params.schematic(name, values))
 
 
-generate(globals().get("size", "l"))
+if __name__ == "__main__":
+    generate(globals().get("size", "l"))

@@ -118,4 +118,5 @@ def generate(primitive, size, root=ROOT, output=None):
 
 
 # -rd out=DIR writes build/ under DIR in place of the repository, as the tests do
-generate(globals().get("primitive", "inductor"), globals().get("size", "m"), output=globals().get("out"))
+if __name__ == "__main__":
+    generate(globals().get("primitive", "inductor"), globals().get("size", "m"), output=globals().get("out"))

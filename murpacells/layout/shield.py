@@ -74,4 +74,5 @@ def generate(primitive, size, root=ROOT, output=None):
 
 
 # -rd out=DIR writes build/ under DIR in place of the repository, as the tests do
-generate(globals().get("primitive", "guard_ring"), globals().get("size", "m"), output=globals().get("out"))
+if __name__ == "__main__":
+    generate(globals().get("primitive", "guard_ring"), globals().get("size", "m"), output=globals().get("out"))
