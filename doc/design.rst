@@ -328,6 +328,25 @@ runs every bench on the driver itself, and the driver runs there took 16
 minutes (``pytest --durations`` on this tree, 2026-12-21) of the 19 that the
 unit tests took in a clean clone at c7e6943.
 
+A clean clone of commit 9a3d731, which adds the driver's layout to
+signoff/driver.toml, ran ``.ci/run`` in 17 min 28 s pinned to two cores
+(``taskset -c 0,1``) with the rest of the machine idle: the unit tests took
+2 min 56 s, the primitives' signoff about 6 minutes (drc 198 s, lvs and pex
+247 s, faults 90 s) and the driver's drc 62 s, lvs 40 s, lef 2 s and faults
+104 s. With a layout, signoff
+measures the driver's rows on its extracted netlist, which does not exist yet,
+so no driver bench runs in CI and every row stands open in signoff/pending
+with its figure on the schematic. The extraction brings the benches back, at
+the cost that the extracted netlist adds. A clean clone of commit e8b22b9,
+with the 37 off-grid primitive cells and the driver still on its schematic,
+ran in 57 min 31 s pinned to two cores while other work shared the machine.
+
+ngspice's ``.option klu`` was measured again on the driver with its bias cell:
+one compression run at tt took 63 s with it and 58 s without, with OP1dB
+equal within 0.0001 dB (``signoff sim`` with ``--samples 0`` on a scratch copy
+of signoff/driver.toml, pinned to one core while other work shared the
+machine, 2026-12-21).
+
 A clean clone of commit e0652fe, with the bias cell and the benches above,
 ran ``.ci/run`` in 53 min 10 s pinned to two cores (``taskset -c 0,1``) with
 the rest of the machine idle. The build, the unit tests (2 min 27 s) and the
@@ -749,9 +768,10 @@ less with 2 us ramps, which is the drain rise itself.
 -------------
 
 - The clean clone's ``.ci/run`` took 53 min 10 s on two cores of this machine
-  (section 6.4), 45 minutes of it in the driver's signoff. The 40 compression
-  samples are its largest part, so CI time stays the limit on further benches
-  and on the driver's layout checks.
+  with the driver on its schematic (section 6.4), 45 minutes of it in the
+  driver's signoff. With the layout the benches wait for the extracted
+  netlist, which will bring that time back with the extraction's slowdown, so
+  CI time stays the limit on further benches.
 - vcas_shift at slow lies 4.3 mV inside its 50 mV row.
 - The planted odd-mode case does not make the unit cells oscillate, so the
   ringdown row has no fault that it catches (section 8.4).

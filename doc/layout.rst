@@ -72,9 +72,12 @@ gnd     south       x = 558.0 to 568.0
 vcc     south       x = 1057.7 to 1067.7
 ======  ==========  ============================================
 
-The inner nets that the benches probe are named in the top cell or its
-subcells: each unit cell's cascode node (x1_c1 to x6_c1, Metal4), the
-segment lines (seg_a to seg_c), core_in, core_out and vb.
+The inner nets that the benches probe are named in the top cell, with the
+schematic's hierarchy written with an underscore (x1/c1 as x1_c1): each unit
+cell's cascode node (x1_c1 to x6_c1, Metal4), vcas, vb, core_in, core_out,
+and every inner net of the bias cell (xbias_nk and the others, on the widest
+routing shape of each). The segment lines (seg_a to seg_c) are named in the
+core's subcell.
 
 3 Path lengths
 --------------
@@ -169,7 +172,9 @@ tests shared the machine, on the working tree of the commit that adds this
 page) passed drc on the kit's full deck (density rules are for a finished
 tile and are not run) in 96 s and lvs with pins and device sizes in 97 s, for
 the driver and both off-grid drivers together, and lef and the rebuilt LEF
-in 4 s. The CI time of a clean clone is recorded in doc/design.rst. lvs matched 95 devices and the 5 ports of the driver, so the port
+in 4 s. In the ``.ci/run`` of a clean clone of commit 9a3d731, pinned to two
+cores with the rest of the machine idle, the driver's drc took 62 s, lvs 40 s
+and lef 2 s, and the whole run 17 min 28 s (doc/design.rst, section 6.4). lvs matched 95 devices and the 5 ports of the driver, so the port
 labels on the inductor2 pin nets rf_in, rf_out and vcc survive the kit's LVS
 deck, and the tool risk of architecture section 6.3 did not stand. pex fails,
 because Magic can't extract inductor2 and the project's own extraction of the

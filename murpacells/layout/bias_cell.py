@@ -802,8 +802,16 @@ def draw_bias(canvas, text, label=True):
         for net, (layer, pad) in ports.items():
             canvas.label(layer, net, *pad)
 
+    # the widest drawn routing box of each net, where the top level names it
+    nets = {}
+    for layer, net, box in router.shapes:
+        area = (box[2] - box[0]) * (box[3] - box[1])
+        if net not in nets or area > nets[net][2]:
+            nets[net] = (layer, box, area)
+
     extent_box = canvas.top.dbbox()
     return {"ports": ports,
+            "nets": {net: (layer, box) for net, (layer, box, _) in nets.items()},
             "box": (extent_box.left, extent_box.bottom, extent_box.right, extent_box.top)}
 
 

@@ -23,13 +23,6 @@ CELL = "driver"
 
 FEED_RUN      = 20.0        # spiral pin to the bus it crosses
 BUS_GAP       = 4.0         # core edge to the vcc and vb buses
-# Mean supply current in saturation: the efficiency bench's last level at
-# fast (head-run at 610b08c) sags the on-chip vcc by 7.18 mV over the bond
-# wire's 0.1 ohm, 72 mA above the 51.5 mA at rest, about 2.1 mA per emitter
-DRIVE_EMITTER = 2.1         # mA
-J_TOPMETAL1   = 15.0        # mA/um, JMAXM6 of the process specification, section 2.15
-J_SHIELD      = 9.0         # mA/um over Metal1 (1) and Metal2 to Metal5 (2 each)
-
 VCC_BUS       = 10.0        # TopMetal1, 150 mA at 15 mA/um
 VB_BUS        = 4.0         # TopMetal1
 RF_LINE       = 10.0        # rf_in, rf_out and their extensions, TopMetal2
@@ -49,6 +42,18 @@ GND_DROP      = 2.0         # bias gnd pad to its Metal4 run
 CHANNEL       = 6.0         # south row channels and their spacing
 CHANNEL_WIDTH = 4.0
 CELL_GAP      = 12.0        # between cells of the south row, with a node's column
+
+
+# --------------------------------------------------------------------------
+# Supply current in saturation and the limits that size its feeds
+# --------------------------------------------------------------------------
+
+# The efficiency bench's last level at fast (head-run at 610b08c) sags the
+# on-chip vcc by 7.18 mV over the bond wire's 0.1 ohm, 72 mA above the
+# 51.5 mA at rest, so the cells draw about 2.1 mA per emitter in saturation.
+DRIVE_EMITTER = 2.1         # mA
+J_TOPMETAL1   = 15.0        # mA/um, JMAXM6 of the process specification, section 2.15
+J_SHIELD      = 9.0         # mA/um over Metal1 (1) and Metal2 to Metal5 (2 each)
 
 
 class DriverError(Exception):
@@ -178,6 +183,13 @@ class PlacedSpiral:
 
     def net(self, pin):
         return self.spiral.la if pin == "la" else self.spiral.lb
+
+
+def single_instance(devices, model):
+    found = [device for device in devices.values() if device.model == model]
+    if len(found) != 1:
+        raise DriverError(f"{len(found)} instances of {model} in the schematic, one is needed")
+    return found[0]
 
 
 def shifted(box, dx, dy):
@@ -545,7 +557,18 @@ def generate(root=ROOT, cell=CELL):
     for name, port in ports.items():
         canvas.label("TopMetal2", name, *port)
 
+    # inner nets that the benches probe, named in the top cell as the
+    # schematic's hierarchy gives them (xbias/nk as xbias_nk)
     canvas.text("TopMetal1", "vb", vb_bus[0] + 1.0, (vb_bus[1] + vb_bus[3]) / 2)
+    canvas.text("Metal4", circuit.vcas, core_vcas[0] + 1.0, (core_vcas[1] + core_vcas[3]) / 2)
+    for shape in core_canvas.top.shapes(canvas.layer("Metal4", 25)).each():
+        if shape.is_text():
+            canvas.text("Metal4", shape.text_string, shape.dtext.x, shape.dtext.y)
+    instance = single_instance(devices, "bias")
+    for net, (layer, route) in sorted(bias["nets"].items()):
+        if net not in bias_ports:
+            centre = shifted(route, bias_x, bias_y)
+            canvas.text(layer, f"{instance.name.lower()}_{net}", (centre[0] + centre[2]) / 2, (centre[1] + centre[3]) / 2)
     canvas.text("TopMetal2", circuit.input, in_feed[0] + 1.0, (in_feed[1] + in_feed[3]) / 2)
     canvas.text("TopMetal2", circuit.output, out_feed[2] - 1.0, (out_feed[1] + out_feed[3]) / 2)
 
