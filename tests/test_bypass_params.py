@@ -3,7 +3,6 @@
 # ==========================================================================
 
 import math
-import re
 import tomllib
 from pathlib import Path
 
@@ -12,6 +11,7 @@ import pytest
 from murpacells import kit
 from murpacells.layout import bypass_params
 from murpacells.layout.sizes import SizeError, spelled
+from common import kit_term
 
 ROOT = Path(__file__).resolve().parents[1]
 ARRAYS = ["cmim_array", "rppd_array"]
@@ -328,22 +328,6 @@ def test_damping_falls_as_the_capacitance_rises():
 # --------------------------------------------------------------------------
 # damped_bypass values against the kit's model figures
 # --------------------------------------------------------------------------
-
-def kit_term(file, pattern, section=None):
-    path = kit.models_path() / file
-    if not path.is_file():
-        pytest.fail(f"the kit has no {file}")
-    text = path.read_text()
-    if section:
-        match = re.search(rf"(?ims)^\.lib\s+{section}\s*$(.*?)^\.endl", text)
-        if not match:
-            pytest.fail(f"{file} has no section {section}")
-        text = match[1]
-    match = re.search(pattern, text)
-    if not match:
-        pytest.fail(f"{file}: no match for {pattern}")
-    return float(match[1])
-
 
 @pytest.fixture(scope="module")
 def figures():

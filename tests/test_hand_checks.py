@@ -9,8 +9,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from murpacells import kit, spice
+from murpacells import spice
 from murpacells.layout import bypass_params
+from common import kit_term
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "build" / "benches" / "hbt_cell.spice"
@@ -73,23 +74,6 @@ def test_stability_factor_against_numpy(tmp_path):
 # --------------------------------------------------------------------------
 # Bypass primitives against the kit's model terms
 # --------------------------------------------------------------------------
-
-def kit_term(file, pattern, section=None):
-    """One number from a kit model file, in the named .LIB section where given."""
-    path = kit.models_path() / file
-    if not path.is_file():
-        pytest.fail(f"the kit has no {file}")
-    text = path.read_text()
-    if section:
-        match = re.search(rf"(?ims)^\.lib\s+{section}\s*$(.*?)^\.endl", text)
-        if not match:
-            pytest.fail(f"{file} has no section {section}")
-        text = match[1]
-    match = re.search(pattern, text)
-    if not match:
-        pytest.fail(f"{file}: no match for {pattern}")
-    return float(match[1])
-
 
 def capacitance(units):
     """cap_cmim of CMIM_SIDE squared: area term of cap_typ and perimeter term of cmim_core."""

@@ -13,6 +13,7 @@ import pytest
 from murpacells import kit, passives
 from murpacells.layout import passive_params as params
 from murpacells.layout.sizes import SizeError
+from common import needs_slit, region
 
 ROOT = Path(__file__).resolve().parents[1]
 DBU  = 0.001
@@ -270,18 +271,6 @@ def test_schematic_refuses_a_bad_size():
 # --------------------------------------------------------------------------
 # Line shield slits
 # --------------------------------------------------------------------------
-
-def region(boxes):
-    found = db.Region()
-    for box in boxes:
-        found.insert(db.DBox(*box).to_itype(DBU))
-    return found.merged()
-
-
-def needs_slit(metal):
-    """Slt.c as the kit's deck runs it: what is left after shrinking by 3 um and then by 12 um."""
-    return not metal.sized(-3000).sized(-12000).is_empty()
-
 
 @pytest.mark.parametrize("width, slit", [(12.0, False), (12.01, True), (26.0, True)])
 def test_shield_is_slit_past_30_um(width, slit):

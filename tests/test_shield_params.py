@@ -12,6 +12,7 @@ import pytest
 
 from murpacells import checks, kit, rings
 from murpacells.layout import shield_params as params
+from common import needs_slit, region
 
 ROOT = Path(__file__).resolve().parents[1]
 PRIMITIVES = list(params.PRIMITIVES)
@@ -249,18 +250,6 @@ def test_bench_divides_by_each_drawn_line_length():
 # --------------------------------------------------------------------------
 # Slits against the kit's rules Slt.a to Slt.h
 # --------------------------------------------------------------------------
-
-def region(boxes):
-    found = db.Region()
-    for box in boxes:
-        found.insert(db.DBox(*box).to_itype(DBU))
-    return found.merged()
-
-
-def needs_slit(metal):
-    """Slt.c as the kit's deck runs it: what is left after shrinking by 3 um and then by 12 um."""
-    return not metal.sized(-3000).sized(-12000).is_empty()
-
 
 @pytest.mark.parametrize("width, flagged", [(29.9, False), (30.0, False), (30.1, True)])
 def test_slit_check_flags_just_past_30_um(width, flagged):
