@@ -58,7 +58,8 @@ Metal4.
 2 Size and ports
 ----------------
 
-The block is 1079.68 x 753.60 um (0.814 mm2, LEF SIZE of ``make lef``). The
+The block is 1079.68 x 753.60 um (0.814 mm2, the LEF SIZE that ``make lef``
+wrote in the clean clone of commit ad666ac). The
 ports are labelled on TopMetal2 at the block edge, as listed below, and are
 the LEF's pins.
 
@@ -88,8 +89,8 @@ Fig. 5.1: the input enters at the west end and the output leaves at the east
 end, and each segment's resistor taps its line west of every landing. The
 table below lists, for each unit cell, the path from the west end of the
 input feed to its input and from its output to the east end of the output
-feed, as ``core.py`` prints them. The drawing is refused when the sums spread
-by more than 0.01 um.
+feed, as ``core.py`` prints them (standalone run of 2026-12-21 at ad666ac).
+The drawing is refused when the sums spread by more than 0.01 um.
 
 =========  ===========  ===========  ===========
 Cell       Input (um)   Output (um)  Sum (um)
@@ -115,8 +116,9 @@ inductance of two neighbours from the Neumann sum over the centre lines of
 their turns (``murpacells.passives.spiral_mutual``), which
 ``tests/test_passives.py`` holds against Grover's formula for two parallel
 filaments and against two coplanar dipoles far apart. The figures below are
-its output for the drawn pitch, each as a fraction of each spiral's own
-inductance.
+its output for the drawn pitch (run of 2026-12-21 at ad666ac), each as a
+fraction of each spiral's own inductance. The Li and Lo rows come from the same
+function called at their drawn gaps, in a scratch call that was not kept.
 
 =============  =============  ===========  ===========
 Pair           Gap (um)       M / L1       M / L2
@@ -129,7 +131,8 @@ Lout3, Lo      65.02          -0.70 %      -1.08 %
 
 The three Lout share their nodes and carry their currents in phase. With the
 coupling of -1.06 % between neighbours and -0.10 % between Lout1 and Lout3,
-their parallel inductance is 1.5 % below that of three uncoupled spirals,
+their parallel inductance is 1.5 % below that of three uncoupled spirals (the
+3 x 3 inductance matrix of the same function, a scratch call of 2026-12-21),
 which moves the output resonance up by 0.75 % (0.2 GHz at 28 GHz). The Lin
 row loses 0.14 %. The schematic and its benches leave this coupling out.
 
