@@ -14,13 +14,12 @@ gives up gain for stability, as the input network of the Ka-band reference
 design does in the thesis section 3.1.1.
 
 The circuit is drawn in ``xschem/driver.sch``. Its netlist,
-``build/netlists/driver.spice``, is written by ``make driver`` and is the
-schematic that ``signoff/driver.toml`` holds the specification rows to until
-a layout exists. Every figure below is from the schematic with the kit's
-models and the project's inductor2 model, and each names the run that made
-it. Runs of ``python3 -m murpacells.study`` write their tables to
-``build/study/`` and were made on this machine on the date that each
-section gives.
+``build/netlists/driver.spice``, is written by ``make driver``, and the layout
+is drawn from it and held to it by lvs. Every figure below is from the
+schematic with the kit's models and the project's inductor2 model, and each
+names the run that made it. Runs of ``python3 -m murpacells.study`` write
+their tables to ``build/study/`` and were made on this machine on the date
+that each section gives.
 
 1 Ports
 -------
@@ -375,8 +374,9 @@ The figures of ``signoff run signoff/driver.toml -D spacing=ci --out
 build/signoff/head-run`` on the schematic with the bias cell (run of
 2026-12-21 at 610b08c, with the compression bench in 2 dB steps) are listed
 below. Every binding row is met on the schematic at every corner and over
-mismatch. The rows hold on the extracted netlist only once a layout exists,
-so signoff reports each of them as open.
+mismatch. The layout is drawn and has no extraction of its own yet, and with
+the extracted driver_core its wiring capacitance on core_out moves the output
+resonance below the band, so op1db and p2t fail at tt and slow.
 
 ==========================  ==========  ==========  ==========  ==============
 Row (limit)                 tt          slow        fast        Mismatch, tt
@@ -781,6 +781,8 @@ less with 2 us ramps, which is the drain rise itself.
 - The band peaks 1.7 GHz (tt) and 2.7 GHz (slow) below 28 GHz with the slab
   model, and the resonators have not been re-centred for it.
 - The 100 MHz two-tone run has been made on the schematic only.
-- No layout exists, so no row is held on an extracted netlist.
+- The layout is drawn and has no extraction of its own yet, and with the
+  extracted driver_core its wiring capacitance on core_out moves the output
+  resonance below the band, so op1db and p2t fail at tt and slow.
 - The driver loses 1.4 to 1.9 dB of OP1dB against the core's load-pull. The
   output network's share with the slab model has not been run.

@@ -13,8 +13,8 @@ tables refer to the architecture of murpacells.
 
 The primitives, the driver's schematic with its bias cell, and its sparams,
 compression, efficiency, devices, two-tone, quiescent, powerup and pulse
-benches exist. The driver's layout and its extraction do not, so every
-figure below is from the schematic.
+benches exist. The driver's layout is drawn and has no extraction of its own
+yet, so every figure below is from the schematic.
 
 1 Findings of the design review
 -------------------------------
@@ -41,14 +41,14 @@ in the table below.
      - blocks sign-off and device ratings
      - VBE multiplier shunt regulator on the cascode node, sinking at least 3 mA, with Rb2 at most 50 ohm and its current in the budget. Project rows q1_vce_peak and vcas_shift (1.2, 1.5, 1.7).
      - quiescent bench at three corners (sign of the Q2 base current, vcas_v). devices bench at fast driven 5 dB past the 1 dB point, printing vcas_shift_mv and q1_vce_peak_v.
-     - covered on the schematic. The bias cell's VBE multiplier (two npn13G2 of Nx = 10) holds vcas at 1.43 to 1.67 V over the corners and crossings and sinks the six Q2 base currents, which leave the base by 1.0 to 2.4 mA at rest; without it vcas reaches 2.69 V at fast (``murpacells.study bias`` of 2026-12-21, doc/design.rst section 8.1). Under drive at fast the Q2 bases push 6.5 mA out at the 1 dB point and 3.1 mA 5 dB past it, which the shunt sinks with vcas between 1.54 and 1.67 V over the sweep; without the shunt vcas rises to 2.84 V and the run stops (``murpacells.study drive`` of 2026-12-21). The signoff run of doc/design.rst section 7 reads q1_vce_peak at 1.058, 0.903 and 1.256 V and vcas_shift at 38.4, 45.7 and 24.8 mV at tt, slow and fast, all within the rows. Rb2 is held at or below 50 ohm at every resistor corner by the test of the unit cell's element values. The rows are held on the extracted netlist once a layout exists.
+     - covered on the schematic. The bias cell's VBE multiplier (two npn13G2 of Nx = 10) holds vcas at 1.43 to 1.67 V over the corners and crossings and sinks the six Q2 base currents, which leave the base by 1.0 to 2.4 mA at rest; without it vcas reaches 2.69 V at fast (``murpacells.study bias`` of 2026-12-21, doc/design.rst section 8.1). Under drive at fast the Q2 bases push 6.5 mA out at the 1 dB point and 3.1 mA 5 dB past it, which the shunt sinks with vcas between 1.54 and 1.67 V over the sweep; without the shunt vcas rises to 2.84 V and the run stops (``murpacells.study drive`` of 2026-12-21). The signoff run of doc/design.rst section 7 reads q1_vce_peak at 1.058, 0.903 and 1.256 V and vcas_shift at 38.4, 45.7 and 24.8 mV at tt, slow and fast, all within the rows. Rb2 is held at or below 50 ohm at every resistor corner by the test of the unit cell's element values. The rows are held on the extracted netlist once the driver's own extraction exists.
    * - 2
      - CI time budget
      - The bare core took 0.18 to 0.30 ms per time step. A 300 ns ramp at 0.9 ps is 330,000 steps, or 83 to 98 s per run before extraction. The 43 compression runs cost 60 to 70 CPU minutes, and the 1.2 us two-tone ramps push CI past 70 minutes on 2 cores.
      - blocks CI
      - Stepped drive over the top 10 dB only, with an 11 ns dwell and a 1.8 ps step where the recomputation agrees with 0.9 ps within 0.05 dB. One compression run on the extracted driver is timed before the budget is fixed (3.3, 3.6, 10).
      - timed ``signoff sim`` of compression on the extracted driver. A CI log with the count and time of every run.
-     - partly covered. The compression bench was timed on the schematic (``murpacells.study timing`` of 2026-12-21, doc/design.rst section 6): one CI run, 2 dB steps with ngspice held to 0.89 ps, takes 25 s on one thread, and 0.45 ps moves OP1dB by 0.021 dB, where 1.79 ps would move it by 0.054 dB. The efficiency bench takes 72 s and runs at the corners only. A clean clone ran ``.ci/run`` in 24 min 9 s on two cores. The extracted driver cannot be timed until it has a layout.
+     - partly covered. The compression bench was timed on the schematic (``murpacells.study timing`` of 2026-12-21, doc/design.rst section 6): one CI run, 2 dB steps with ngspice held to 0.89 ps, takes 25 s on one thread, and 0.45 ps moves OP1dB by 0.021 dB, where 1.79 ps would move it by 0.054 dB. The efficiency bench takes 72 s and runs at the corners only. A clean clone ran ``.ci/run`` in 24 min 9 s on two cores. The extracted driver cannot be timed until its extraction is written.
    * - 3
      - Thermal lag of a ramped drive
      - Q2 moves 1.7 K per dB near compression, so a 0.1 dB/ns ramp lags 1 to 2 K rather than the planned 0.2 K. The 20 ns full two-tone window spans 2 dB of drive, and an FFT of that ramp leaks -31 dBc into the IM3 bins. A true -25 dBc then reads between -21.5 and -30.8 dBc, and p2t moves 1.8 to 2.9 dB.
@@ -125,7 +125,7 @@ rules are listed in the table below.
      - two-tone bench (3.3, 3.4)
      - Only the 1 GHz deck is gated. With a 5.4 ns thermal time constant (corner near 29 MHz) the ripple at 100 MHz is about ten times larger, so a driver with 10.4 dBm at 1 GHz and 9.5 dBm at 100 MHz at slow still gets SIGNOFF PASS.
      - Before each release the 100 MHz two-tone bench runs on the extracted netlist at all three corners and is held to the p2t limit of 10 dBm. A miss stands in signoff/pending, which blocks the release.
-     - partly built. ``signoff/driver.toml`` names the two-tone deck by its spacing (full at 100 MHz by default, ci at 1 GHz with ``-D spacing=ci``), each deck prints its spacing, and a goal holds it to the spacing of the run. The 100 MHz run on the extracted netlist needs the layout, so the case stays listed as murpacells:miss:review2-4 in signoff/pending.
+     - partly built. ``signoff/driver.toml`` names the two-tone deck by its spacing (full at 100 MHz by default, ci at 1 GHz with ``-D spacing=ci``), each deck prints its spacing, and a goal holds it to the spacing of the run. The 100 MHz run on the extracted netlist needs the driver's extraction, so the case stays listed as murpacells:miss:review2-4 in signoff/pending.
 
 3 Review of the layout, extraction and fidelity changes
 -------------------------------------------------------
@@ -152,7 +152,7 @@ listed in the table below.
      - The CI budget does not close on the plan's own figures
      - A short compression sweep for the corners and the 40 op1db_mc samples, a separate efficiency bench at the corners only, the slowdown measured on the first extraction, and KLU and coupling-capacitance reduction as measured levers (3.2, 3.3, 10).
      - timed signoff runs on 2 cores, and the CI table rebuilt in doc/design.rst
-     - partly built. The compression bench keeps seven levels and prints pae_1db_pct, and peak PAE comes from the efficiency bench at the corners only. Both are timed on one thread in doc/design.rst section 6. The extracted driver and the CI table wait for the layout.
+     - partly built. The compression bench keeps seven levels and prints pae_1db_pct, and peak PAE comes from the efficiency bench at the corners only. Both are timed on one thread in doc/design.rst section 6. The extracted driver and the CI table wait for the driver's extraction.
    * - 19
      - emitter_open may be unable to fail lvs
      - The label-loss risk is settled on the driver's first lvs, with a 'tool:' row and the kit's run_lvs.py as the stand-in if it stands (6.3, 7.3).
@@ -174,7 +174,7 @@ listed in the table below.
 
 The driver's reported figures were recomputed outside the project at tt on
 the schematic. S21, S11, mu, OP1dB and the two-tone figures agreed, and the
-three faults below were found.
+first three faults below were found.
 
 .. list-table::
    :header-rows: 1
@@ -200,6 +200,11 @@ three faults below were found.
      - The ladder is fitted to the complex internal impedance, and mu is recorded from 1 MHz (5.1).
      - the model's test at 0.01 to 100 GHz
      - covered. The ladder is fitted to R and X of the slab together, with its DC inductance held to the slab's (worst 0.63 % over 0.01 to 100 GHz at -40 to 85 C, ``python3 -m murpacells.passives --fit`` of 2026-12-21). Li (w 5 um, d 69.3 um) now reads 190.0 pH at 0.01 and 0.1 GHz, 176.2 pH of current sheet and 13.8 pH inside the trace (``murpacells.passives.inductor2`` of 2026-12-21). ``murpacells.study stability`` of 2026-12-21 gives the least mu as 1.0168, 1.0205 and 1.0125 at tt, slow and fast, the same from 1 MHz as from 0.1 GHz, where the earlier model gave 1.0197, 1.0237 and 1.0151 from 0.1 GHz (doc/design.rst section 7).
+   * - 25
+     - The core's wiring capacitance detunes the output resonance
+     - none yet
+     - spec rows on the extraction
+     - open. With the extracted driver_core, op1db and p2t fail at tt and slow, and s11 at the fast -40 C, 3.325 V crossing.
 
 5 Upkeep
 --------

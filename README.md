@@ -61,7 +61,7 @@ The inductor cells are simulated with the project's lumped inductor2 model (`bui
 
 The 28 GHz driver is drawn in `xschem/driver.sch`: six hbt_cell_l unit cells in three segments, shunt resonators of inductor2 at each segment's input and output, and an L-C-L pi match at each side. A bias cell (`xschem/bias.sch`) sets the base voltage from a replica of the Q1 devices fed by an sg13_lv mirror of iref, and holds the cascode node with a VBE-multiplier shunt regulator. `make driver` writes its schematic netlist, `build/netlists/driver.spice`, whose ports are rf_in, rf_out, vcc, iref (100 uA into the pin) and gnd. doc/design.rst holds the design study and the figures at the corners.
 
-The benches are `xschem/tb/sparams.sch`, `compression.sch`, `efficiency.sch`, `devices.sch`, `twotone.sch`, `quiescent.sch` (iq and the bias nodes at rest), `powerup.sch` (the largest terminal-pair voltage of every sg13_lv device with iref at 100 uA and at 0, probed from the LVS schematic) and `pulse_line.sch` (antiphase pulses between unit cells and segments on the line-aware netlist, run by `python3 -m murpacells.pulse`, which gives no figure yet; doc/design.rst section 8.4). The stepped-drive benches feed the chip through a 1 nH supply feed that settles within one drive level, count the DC power of every source at its own terminal, and print the sag of the on-chip vcc. Peak PAE comes from the efficiency bench, which continues the compression levels past the PAE maximum and runs at the three corners only. The two-tone testbench is converted once for each spacing, `build/benches/twotone_ci.spice` at 1 GHz and `twotone_full.spice` at 100 MHz. A plain `signoff run signoff/driver.toml` runs the 100 MHz deck, and CI passes `-D spacing=ci`. `make twotone-full` runs the 100 MHz bench on the schematic at each corner, and `make study` runs the design sweeps of doc/design.rst, among them mu from 1 MHz (`python3 -m murpacells.study stability`); neither is part of CI. The driver's layout is drawn from its netlist by `murpacells/layout/driver.py` (`make driver`, doc/layout.rst), with its LEF abstract written by Magic (`make lef`, committed as `lef/driver.lef`). signoff holds it and two off-grid drivers (one segment fewer, and the output resonators at the inductor_size factor, `make off-drivers`) to drc and lvs. The driver has no extracted netlist yet, so signoff's pex fails and no row of its specification is measured. Every row stands open in signoff/pending with its figure on the schematic, and `signoff sim signoff/driver.toml BENCH --schematic` still runs any bench on the schematic.
+The benches are `xschem/tb/sparams.sch`, `compression.sch`, `efficiency.sch`, `devices.sch`, `twotone.sch`, `quiescent.sch` (iq and the bias nodes at rest), `powerup.sch` (the largest terminal-pair voltage of every sg13_lv device with iref at 100 uA and at 0, probed from the LVS schematic) and `pulse_line.sch` (antiphase pulses between unit cells and segments on the line-aware netlist, run by `python3 -m murpacells.pulse`, which gives no figure yet; doc/design.rst section 8.4). The stepped-drive benches feed the chip through a 1 nH supply feed that settles within one drive level, count the DC power of every source at its own terminal, and print the sag of the on-chip vcc. Peak PAE comes from the efficiency bench, which continues the compression levels past the PAE maximum and runs at the three corners only. The two-tone testbench is converted once for each spacing, `build/benches/twotone_ci.spice` at 1 GHz and `twotone_full.spice` at 100 MHz. A plain `signoff run signoff/driver.toml` runs the 100 MHz deck, and CI passes `-D spacing=ci`. `make twotone-full` runs the 100 MHz bench on the schematic at each corner, and `make study` runs the design sweeps of doc/design.rst, among them mu from 1 MHz (`python3 -m murpacells.study stability`); neither is part of CI. The driver's layout is drawn from its netlist by `murpacells/layout/driver.py` (`make driver`, doc/layout.rst), with its LEF abstract written by Magic (`make lef`, committed as `lef/driver.lef`). signoff holds it and two off-grid drivers (one segment fewer, and the output resonators at the inductor_size factor, `make off-drivers`) to drc and lvs. The layout is drawn and has no extraction of its own yet (signoff's pex fails), and with the extracted driver_core its wiring capacitance on core_out moves the output resonance below the band, so op1db and p2t fail at tt and slow. Every row stands open in signoff/pending with its figure on the schematic, and `signoff sim signoff/driver.toml BENCH --schematic` still runs any bench on the schematic.
 
 ## 5 Repository
 
