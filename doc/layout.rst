@@ -49,11 +49,16 @@ west along the floor to the bias cell.
 
 Every npn13G2 lies in a closed guard ring (inside hbt_cell_l and the bias
 cell), every TopMetal2 line outside the spirals lies over a Metal1 to Metal3
-shield with a substrate tap, and every tap is on gnd. ``make check-layout``
-holds the driver and both off-grid drivers to this. The ground trunk
-(Metal1 to Metal5, 16 um) runs from the core's input band through the last
-gap of the Lin row to the gnd port, and the bias cell's gnd pad joins it on
-Metal4.
+shield with a substrate tap, and every substrate tap is on gnd. ``make
+check-layout`` holds the driver and both off-grid drivers to this. Each MOS
+group of the bias cell has a tap under its whole width, 1 um below its Activ:
+p+ and joined to the grounded sources for the sg13_lv mirror, n+ in the NWell
+and joined to the sources on vcc for the sg13_hv turnaround. The generator
+refuses a group whose Activ reaches farther than 20 um from its tap (the kit's
+layout rules, section 7.2 Latch-up, LU.a and LU.b), and tests/test_bias_cell.py
+holds the drawn cell to this. The ground trunk (Metal1 to Metal5, 16 um) runs
+from the core's input band through the last gap of the Lin row to the gnd
+port, and the bias cell's gnd pad joins it on Metal4.
 
 2 Size and ports
 ----------------

@@ -195,9 +195,77 @@ def test_least_used_device_sits_in_the_middle_in_either_order(counts):
     assert names[:6] == names[9:]
 
 
+def test_tap_reach_just_inside_and_past_the_latchup_rule():
+    assert bias_cell.tap_reach(("Mn1", "Mn2"), 2.0, 21.0) == pytest.approx(20.0)
+    with pytest.raises(BiasError, match="Mn1 and Mn2: the Activ reaches 20.005 um"):
+        bias_cell.tap_reach(("Mn1", "Mn2"), 2.0, 21.005)
+
+
+@pytest.mark.parametrize("top", [float("nan"), None])
+def test_tap_reach_of_a_garbled_extent_fails(top):
+    with pytest.raises((BiasError, TypeError)):
+        bias_cell.tap_reach(("Mn1",), 0.0, top)
+
+
+@pytest.mark.parametrize("sources", [("gnd", "nk"), ("nk", "gnd")])
+def test_substrate_tap_takes_the_grounded_source_in_either_order(sources):
+    text = replaced("XMn1 iref iref gnd gnd", f"XMn1 iref iref {sources[0]} gnd")
+    text = text.replace("XMn2 nk iref gnd gnd", f"XMn2 nk iref {sources[1]} gnd")
+    devices = bias_cell.read_bias(text)
+    assert bias_cell.substrate_sources(devices, ("Mn1", "Mn2")) == ["Mn1" if sources[0] == "gnd" else "Mn2"]
+
+
+def test_substrate_tap_with_no_grounded_source_fails():
+    text = replaced("XMn1 iref iref gnd gnd", "XMn1 iref iref nk gnd")
+    text = text.replace("XMn2 nk iref gnd gnd", "XMn2 nk iref nk gnd")
+    with pytest.raises(BiasError, match="no source is on gnd"):
+        bias_cell.substrate_sources(bias_cell.read_bias(text), ("Mn1", "Mn2"))
+
+
 # --------------------------------------------------------------------------
 # Drawn cell
 # --------------------------------------------------------------------------
+
+def beyond_taps(layout, cell):
+    """Parts of MOS Activ farther than LATCHUP from a tap of their own kind.
+
+    N+ Activ outside NWell against p+ substrate taps, P+ Activ in NWell
+    against n+ well taps. The taps grow by LATCHUP with cut corners, a
+    little less than a circle, so a part at a corner is held tighter.
+    """
+    grab = lambda number, datatype=0: db.Region(cell.begin_shapes_rec(layout.layer(number, datatype)))
+    activ, psd, nsd_block, nwell = grab(1), grab(14), grab(7), grab(31)
+    outside = db.Region(cell.bbox().enlarged(db.Vector(1000, 1000))) - nwell - grab(46, 21)
+    n_plus, p_plus = activ - psd - nsd_block, activ & psd
+    reach = round(bias_cell.LATCHUP / layout.dbu)
+    far = (n_plus & outside) - (p_plus & outside).sized(reach, reach, 2)
+    far += (p_plus & nwell) - (n_plus & nwell).sized(reach, reach, 2)
+    return [polygon.bbox().to_dtype(layout.dbu) for polygon in far.merged().each()]
+
+
+def synthetic(reach):
+    """An N+ Activ 1 x 5 um and a p+ tap 1 um wide, reach um east of the Activ's west edge."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("case")
+    box = lambda number, *corners: cell.shapes(layout.layer(number, 0)).insert(db.DBox(*corners))
+    box(1, 0, 0, 1, 5)
+    box(1, reach, 0, reach + 1, 5)
+    box(14, reach - 0.2, -0.2, reach + 1.2, 5.2)
+    return layout, cell
+
+
+def test_tap_reach_helper_just_inside_and_past():
+    assert beyond_taps(*synthetic(19.99)) == []
+    assert len(beyond_taps(*synthetic(20.01))) == 1
+
+
+def test_drawn_mos_activ_lies_within_the_latchup_reach_of_a_tap():
+    layout, tops = drawn()
+    assert beyond_taps(layout, tops[0]) == []
+    for name in ("nmos", "pmosHV"):
+        assert any(cell.name.startswith(name) for cell in layout.each_cell()), f"the bias cell draws no {name}"
+
 
 def drawn():
     if not GDS.is_file():

@@ -99,8 +99,10 @@ STRIP_VIA   = 0.8           # Via1 landing at the top of each source or drain
 BAR_GAP     = 0.18          # gate bar above the Activ
 BAR_HEIGHT  = 0.5
 GATE_REACH  = 0.7           # gate bar beyond the last unit for its stub
-TAP_GAP     = 1.0           # NWell tap below the PMOS Activ
+TAP_GAP     = 1.0           # NWell or substrate tap below the MOS Activ
 TAP_HEIGHT  = 0.5
+LATCHUP     = 20.0          # Activ of a MOS to its well or substrate tap at most,
+                            # the kit's layout rules, section 7.2 Latch-up (LU.a, LU.b)
 WELL_MARGIN = 0.62
 
 RES_ESCAPE  = 0.35          # low pad's stub east of the resistor body
@@ -361,6 +363,22 @@ def stub_width(current, height=TRACK_MIN):
     return max(width_for(current), cut_width(current, height))
 
 
+def tap_reach(group, bottom, top):
+    """Distance from the top of a MOS group's Activ to the tap below it, within LATCHUP."""
+    reach = round(top - bottom + TAP_GAP, 6)
+    if not reach <= LATCHUP:
+        raise BiasError(f"{' and '.join(group)}: the Activ reaches {reach:.3f} um from its tap, more than {LATCHUP:g} um")
+    return reach
+
+
+def substrate_sources(devices, group):
+    """Sources of an NMOS group on gnd, which its substrate tap joins."""
+    grounded = [name for name in group if devices[name].nodes["s"] == "gnd"]
+    if not grounded:
+        raise BiasError(f"{' and '.join(group)}: the substrate tap joins the sources on gnd, and no source is on gnd")
+    return grounded
+
+
 def columns(span, column, space):
     """Count of stub columns that fit side by side in a span."""
     return max(0, math.floor((span + space) / (column + space) + 1e-9))
@@ -536,7 +554,8 @@ def draw_bias(canvas, text, label=True):
         pmos = devices[group[0]].model == "sg13_hv_pmos"
         bar = top + BAR_GAP
         gate_right = right + GATE_REACH + STUB_MIN
-        low = bottom - (TAP_GAP + TAP_HEIGHT if pmos else 0.6)
+        tap_reach(group, bottom, top)
+        low = bottom - TAP_GAP - TAP_HEIGHT
         margin = WELL_MARGIN if pmos else 0.2
         box = (-margin, low - margin, gate_right + margin, bar + BAR_HEIGHT + margin)
         return cells, activs, offsets, (bottom, top, right, bar, gate_right, pmos), box
@@ -558,7 +577,7 @@ def draw_bias(canvas, text, label=True):
                 y0 = strip.top - STRIP_VIA + dy
                 canvas.via("Metal1", "Metal2", x0, y0, x1, strip.top + dy)
                 pins.append(Pin(net, x0, x1, y0, share))
-                if pmos and terminal == "s":
+                if terminal == "s" and (pmos or net == "gnd"):
                     canvas.box("Metal1", strip.left + x, bottom - TAP_GAP + dy, strip.right + x, strip.bottom + dy)
 
             # poly fingers up to the gate bar
@@ -574,11 +593,15 @@ def draw_bias(canvas, text, label=True):
         canvas.via("Metal1", "Metal2", x0, bar + 0.07 + dy, gate_right + dx, bar + BAR_HEIGHT + dy)
         pins.append(Pin(gate, x0, gate_right + dx, bar + 0.07 + dy, NET_DEFAULT))
 
-        if pmos:
+        # the well or substrate tap under the whole group, joined to its sources
+        tap = (dx, bottom - TAP_GAP - TAP_HEIGHT + dy, right + dx, bottom - TAP_GAP + dy)
+        if not pmos:
+            substrate_sources(devices, group)
+            canvas.tap(*tap)
+        else:
             implant = [extent(boxes(cell, "pSD")) for cell in cells]
             canvas.box("pSD", implant[0].left + offsets[0] + dx, min(box.bottom for box in implant) + dy,
                        implant[-1].right + offsets[-1] + dx, max(box.top for box in implant) + dy)
-            tap = (dx, bottom - TAP_GAP - TAP_HEIGHT + dy, right + dx, bottom - TAP_GAP + dy)
             canvas.box("Activ", *tap)
             canvas.box("Metal1", *tap)
             canvas.cuts("Cont", 0.16, 0.20, tap[0] + 0.07, tap[1] + 0.07, tap[2] - 0.07, tap[3] - 0.07)
