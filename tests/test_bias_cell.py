@@ -2,6 +2,7 @@
 # test_bias_cell.py   bias cell netlist reading, widths and drawn GDS
 # ==========================================================================
 
+import math
 from pathlib import Path
 
 import klayout.db as db
@@ -227,19 +228,22 @@ def test_substrate_tap_with_no_grounded_source_fails():
 # --------------------------------------------------------------------------
 
 def beyond_taps(layout, cell):
-    """Parts of MOS Activ farther than LATCHUP from a tap of their own kind.
+    """Parts of N+ and P+ Activ farther than LATCHUP from a tap of their own kind.
 
     N+ Activ outside NWell against p+ substrate taps, P+ Activ in NWell
-    against n+ well taps. The taps grow by LATCHUP with cut corners, a
-    little less than a circle, so a part at a corner is held tighter.
+    against n+ well taps. Each tap grows by a 64-gon inscribed in a circle
+    of LATCHUP, exact along the axes and at most 0.12 % short between them.
     """
     grab = lambda number, datatype=0: db.Region(cell.begin_shapes_rec(layout.layer(number, datatype)))
     activ, psd, nsd_block, nwell = grab(1), grab(14), grab(7), grab(31)
     outside = db.Region(cell.bbox().enlarged(db.Vector(1000, 1000))) - nwell - grab(46, 21)
     n_plus, p_plus = activ - psd - nsd_block, activ & psd
-    reach = round(bias_cell.LATCHUP / layout.dbu)
-    far = (n_plus & outside) - (p_plus & outside).sized(reach, reach, 2)
-    far += (p_plus & nwell) - (n_plus & nwell).sized(reach, reach, 2)
+    radius = bias_cell.LATCHUP / layout.dbu
+    circle = db.Polygon([db.Point(round(radius * math.cos(math.pi * k / 32)), round(radius * math.sin(math.pi * k / 32)))
+                         for k in range(64)])
+    grown = lambda taps: taps.merged().minkowski_sum(circle)
+    far = (n_plus & outside) - grown(p_plus & outside)
+    far += (p_plus & nwell) - grown(n_plus & nwell)
     return [polygon.bbox().to_dtype(layout.dbu) for polygon in far.merged().each()]
 
 
@@ -260,7 +264,19 @@ def test_tap_reach_helper_just_inside_and_past():
     assert len(beyond_taps(*synthetic(20.01))) == 1
 
 
-def test_drawn_mos_activ_lies_within_the_latchup_reach_of_a_tap():
+def test_tap_reach_helper_holds_a_corner_to_the_circle():
+    """A 1 um N+ square whose far corner is 20.1 um from a tap's corner, 14.21 um along each axis."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("case")
+    box = lambda number, *corners: cell.shapes(layout.layer(number, 0)).insert(db.DBox(*corners))
+    box(1, 0, 0, 1, 1)
+    box(1, 14.213, 14.213, 15.213, 15.213)
+    box(14, 14.013, 14.013, 15.413, 15.413)
+    assert len(beyond_taps(layout, cell)) == 1
+
+
+def test_drawn_activ_lies_within_the_latchup_reach_of_a_tap():
     layout, tops = drawn()
     assert beyond_taps(layout, tops[0]) == []
     for name in ("nmos", "pmosHV"):
